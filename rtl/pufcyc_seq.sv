@@ -1,0 +1,96 @@
+// Pufcyc sequencer: wait after enable, sampling, eight residue steps, digit merge.
+//
+// Timing (one frame = 10 clocks of 250 ns): EN rises 20-200 ns before the CLK rising edge e0.
+// Clocks e0..e3 are the wait (two clocks, e0..e1, when FAST is high) with the analog blocks on,
+// set A tracking VIN and the op-amp in unity-gain reset. Then the frame runs, back to back:
+//   clock 0      set A samples VIN, op-amp reset, comparators decide D1 on VIN (CLK falling)
+//   clock 1,3,5,7 set A amplifies with its digit, set B samples OUT, comparators decide on OUT
+//   clock 2,4,6,8 set B amplifies with its digit, set A samples OUT
+//   clock 9      set A tracks VIN for the next frame, op-amp reset, comparators idle
+// The digit D_n (decided in clock n-1) is loaded into the register of the set that starts
+// amplifying at the edge that begins clock n, and held while the other set samples (one register
+// per set, design review R7). D9 is decided in clock 8 and merged directly, so that code and valid
+// are registered at the edge that ends clock 8 (design review R2):
+//   S = sum_k D_k 2^(9-k),  code = clamp((S + 512) >> 2, 0, 255).
+// valid is high for the one clock (clock 9) after each new code; code holds until the next one.
+// EN low is an asynchronous reset: every control low (all switches open, comparators in reset).
+`timescale 1ns/1ps
+module pufcyc_seq (
+  input  logic       clk,
+  input  logic       en,      // synchronous enable from the system, also the reset (low)
+  input  logic       fast,    // 1: two-clock wait (fast wake)
+  input  logic       qh,      // upper comparator (VTH 0.675 V): input above VTH
+  input  logic       ql,      // lower comparator (VTL 0.525 V): input above VTL
+  output logic       smp,     // set A tracks VIN; comparator mux on VIN
+  output logic       amp_a,   // set A amplifies
+  output logic       amp_b,   // set B amplifies
+  output logic       rst,     // op-amp unity-gain reset
+  output logic [2:0] da,      // set A digit, one-hot: [0] VR0 (D=-1), [1] VR1 (D=0), [2] VR2 (D=+1)
+  output logic [2:0] db,      // set B digit, one-hot as da
+  output logic       cmp_en,  // comparators fire at CLK falling in this clock
+  output logic [7:0] code,
+  output logic       valid
+);
+  typedef enum logic [1:0] {SLEEP, WAIT, FRAME} state_t;
+
+  state_t      st, st_n;
+  logic  [2:0] w, w_n;        // wait clocks counted so far
+  logic  [3:0] n, n_n;        // frame clock that the coming edge starts
+  logic signed [10:0] s, s_n; // partial sum of digits
+  logic signed [1:0]  d;      // digit decided in the clock that ends at this edge
+  logic  [2:0] d_hot;
+
+  // Digit from the two comparators: +1 above VTH, -1 below VTL, else 0.
+  always_comb begin
+    if (qh)       d = 2'sd1;
+    else if (!ql) d = -2'sd1;
+    else          d = 2'sd0;
+    d_hot = qh ? 3'b100 : (!ql ? 3'b001 : 3'b010);
+  end
+
+  // Next state: which clock the coming edge starts.
+  always_comb begin
+    st_n = st;
+    w_n  = w;
+    n_n  = n;
+    case (st)
+      SLEEP: begin st_n = WAIT; w_n = 3'd1; end
+      WAIT:  if (w == (fast ? 3'd2 : 3'd4)) begin st_n = FRAME; n_n = 4'd0; end
+             else w_n = w + 3'd1;
+      default: n_n = (n == 4'd9) ? 4'd0 : n + 4'd1;
+    endcase
+  end
+
+  // Partial sum: D_k enters with weight 2^(9-k) at the edge that starts clock k (k = 1..8).
+  always_comb begin
+    s_n = s;
+    if (st_n == FRAME && n_n >= 4'd1 && n_n <= 4'd8)
+      s_n = ((n_n == 4'd1) ? 11'sd0 : s) + (11'(d) <<< (4'd9 - n_n));
+  end
+
+  wire       frame_n = (st_n == FRAME);
+  wire       odd_n   = n_n[0];
+  wire       step_n  = frame_n && n_n >= 4'd1 && n_n <= 4'd8;
+  wire       done_n  = frame_n && n_n == 4'd9;   // this edge ends clock 8: D9 decided
+  wire signed [11:0] total = 12'(s) + 12'(d) + 12'sd512;
+
+  always_ff @(posedge clk or negedge en) begin
+    if (!en) begin
+      st <= SLEEP; w <= '0; n <= '0; s <= '0;
+      smp <= 1'b0; amp_a <= 1'b0; amp_b <= 1'b0; rst <= 1'b0;
+      da <= '0; db <= '0; cmp_en <= 1'b0; code <= '0; valid <= 1'b0;
+    end else begin
+      st <= st_n; w <= w_n; n <= n_n; s <= s_n;
+      smp    <= !step_n;                       // wait, clock 0 and clock 9
+      rst    <= !step_n;
+      amp_a  <= step_n &&  odd_n;
+      amp_b  <= step_n && !odd_n;
+      cmp_en <= frame_n && n_n <= 4'd8;
+      if (step_n &&  odd_n) da <= d_hot;       // set A starts amplifying with D_n
+      if (step_n && !odd_n) db <= d_hot;       // set B starts amplifying with D_n
+      valid  <= done_n;
+      if (done_n)
+        code <= (total < 0) ? 8'd0 : (total > 12'sd1023) ? 8'd255 : 8'(total >>> 2);
+    end
+  end
+endmodule
