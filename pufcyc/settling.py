@@ -1,0 +1,42 @@
+"""Settling time: when a waveform last leaves a band around its final value.
+
+t_settle = the last instant at which |v(t) - v_final| equals the tolerance, taken by linear
+interpolation between the samples around it, measured from the step's start t0. v_final is the
+value at the end of the window unless given. A waveform that is still outside the band at the end
+of the window has not settled: that raises, it is never reported as a number.
+"""
+from __future__ import annotations
+
+import numpy as np
+
+
+class NotSettled(ValueError):
+    """The waveform does not stay within the band before the window ends."""
+
+
+def settling_time(t: np.ndarray, v: np.ndarray, t0: float, t1: float, tol: float,
+                  v_final: float | None = None) -> float:
+    """Time from t0 until v stays within tol of v_final, over the window [t0, t1]."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.ndim != 1:
+        raise ValueError("t and v must be one-dimensional and of equal length")
+    if not t1 > t0:
+        raise ValueError("empty window")
+    if tol <= 0:
+        raise ValueError("tolerance must be positive")
+    sel = (t >= t0) & (t <= t1)
+    if np.count_nonzero(sel) < 2:
+        raise ValueError(f"fewer than two samples in the window [{t0}, {t1}]")
+    tw, vw = t[sel], v[sel]
+    vf = vw[-1] if v_final is None else float(v_final)
+    err = np.abs(vw - vf)
+    outside = np.nonzero(err > tol)[0]
+    if outside.size == 0:
+        return 0.0
+    k = outside[-1]
+    if k == len(vw) - 1:
+        raise NotSettled(f"still {err[-1]:.3g} from the final value at the window's end")
+    # err[k] > tol >= err[k+1]: interpolate the crossing of the band's edge.
+    frac = (err[k] - tol) / (err[k] - err[k + 1])
+    return float(tw[k] + frac * (tw[k + 1] - tw[k]) - t0)
