@@ -1,0 +1,27 @@
+Pufcyc dc_sweep: eight DC inputs 0.32 to 0.88 V, one conversion each, back to back
+* EN rises at 1.15 us, 100 ns before the edge e0 = 1.25 us; after the four-clock wait the frames
+* run back to back. Frame k samples VIN when set A's tops open (start of its clock 1, at
+* 2.5 + 2.5 (k - 1) us); VIN moves to the next input 50 ns later, so it has nine clocks to
+* settle before its own sampling instant. The code of frame k is registered with valid at
+* 4.5 + 2.5 (k - 1) us. benches/dc_sweep_post.py reads the codes from the raw file and prints
+* inl_lsb (against the straight line through the end codes), offset_lsb and gain_error_lsb
+* (against the ideal codes 8 and 247 at 0.32 and 0.88 V), and the eight codes.
+.include ../cells/pufcyc_core.spice
+.include lib/converter.spice
+vdd  vdd 0 {vdd}
+vr0  vr0 0 0.3
+vr1  vr1 0 0.6
+vr2  vr2 0 0.9
+vclk clk 0 pulse(0 {vdd} 0.25u 0.5n 0.5n 124.5n 250n)
+ven  en 0 pwl(0 0 1.15u 0 1.1505u {vdd})
+vfst fast 0 0
+vin  vin 0 pwl(0 0.32 2.55u 0.32 2.555u 0.40 5.05u 0.40 5.055u 0.48 7.55u 0.48 7.555u 0.56 10.05u 0.56 10.055u 0.64 12.55u 0.64 12.555u 0.72 15.05u 0.72 15.055u 0.80 17.55u 0.80 17.555u 0.88)
+xadc vdd 0 en clk fast vin vr0 vr1 vr2 c7 c6 c5 c4 c3 c2 c1 c0 valid qh ql pufcyc_adc
+.option method=gear reltol=1e-3
+.control
+set num_threads=1
+save v(en) v(vin) v(valid) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
+tran 1n 22.1u
+write dc_sweep.raw v(en) v(vin) v(valid) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
+.endc
+.end

@@ -1,0 +1,25 @@
+* Body of the wake benches (wake.sp, wake_fast.sp set the parameter fastv first).
+* Two wakes from sleep in one transient, CLK running throughout (4 MHz, edges at k x 250 ns):
+*   EN rises at 1.15 us, 100 ns before the edge e0 = 1.25 us; VIN = 0.35 V; ten conversions.
+*   EN low at 27.40 us; VIN moves to 0.85 V during sleep; EN rises at 28.65 us (e0 = 28.75 us).
+* Figures: code_diff_lsb (first code against tenth, each input), first_code_us (EN to the rise
+* of valid, each wake), idd_ma (VDD current averaged over the fifth frame of the first wake),
+* all computed by benches/wake_post.py from the raw file this deck writes.
+.include ../../cells/pufcyc_core.spice
+.include converter.spice
+vdd  vdd 0 {vdd}
+vr0  vr0 0 0.3
+vr1  vr1 0 0.6
+vr2  vr2 0 0.9
+vclk clk 0 pulse(0 {vdd} 0.25u 0.5n 0.5n 124.5n 250n)
+ven  en 0 pwl(0 0 1.15u 0 1.1505u {vdd} 27.4u {vdd} 27.4005u 0 28.65u 0 28.6505u {vdd})
+vfst fast 0 {fastv}
+vin  vin 0 pwl(0 0.35 28u 0.35 28.01u 0.85)
+xadc vdd 0 en clk fast vin vr0 vr1 vr2 c7 c6 c5 c4 c3 c2 c1 c0 valid qh ql pufcyc_adc
+.option method=gear reltol=1e-3
+.control
+set num_threads=1
+save v(en) v(valid) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) i(vdd)
+tran 1n 54.8u
+write wake.raw v(en) v(valid) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) i(vdd)
+.endc

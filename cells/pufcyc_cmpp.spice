@@ -1,0 +1,40 @@
+* pufcyc_cmpp: PMOS-input StrongARM comparator with a NOR SR hold latch.
+* Used for the lower threshold: INP = CIN (0.3-0.9 V), INN = VTL (0.525 V).
+* CLK high: evaluate; CLK low: reset (XA, XB and the outputs SA, SB
+* discharged to VSS). Q = 1 when INP > INN. During reset SA = SB = 0, which
+* is the NOR latch's hold state, so Q and QB keep the last decision (R8).
+* CLKB is made inside the cell. No static current while CLK is low.
+
+.subckt pufcyc_cmpp VDD VSS CLK INP INN Q QB
+* clock inverter for the tail and the reset switches
+XMI1 CLKB CLK VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMI2 CLKB CLK VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+* tail switch: on while CLKB is low (evaluate)
+XMT  TL  CLKB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
+* input pair, two instances for separate mismatch draws; L = 0.5 um,
+* WL = 1 um2 for about 3 mV offset sigma, W kept at 2 um for kick-back
+XM1  XA  INP TL  VDD sg13_lv_pmos w=2u l=0.5u ng=1
+XM2  XB  INN TL  VDD sg13_lv_pmos w=2u l=0.5u ng=1
+* cross-coupled PMOS of the regenerative latch (in the input stack)
+XM3  SA  SB  XA  VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XM4  SB  SA  XB  VDD sg13_lv_pmos w=2u l=0.13u ng=1
+* cross-coupled NMOS of the regenerative latch
+XM5  SA  SB  VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XM6  SB  SA  VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* reset switches on outputs and inner nodes (no memory between decisions)
+XM7  SA  CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XM8  SB  CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XM9  XA  CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XM10 XB  CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* NOR SR latch: INP > INN makes SB rise, which sets Q; SA = SB = 0 holds.
+* Q = NOR(SA, QB)
+XM11 N1  SA  VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
+XM12 Q   QB  N1  VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
+XM13 Q   SA  VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
+XM14 Q   QB  VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
+* QB = NOR(SB, Q)
+XM15 N2  SB  VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
+XM16 QB  Q   N2  VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
+XM17 QB  SB  VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
+XM18 QB  Q   VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
+.ends pufcyc_cmpp

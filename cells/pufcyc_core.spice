@@ -1,0 +1,21 @@
+* Pufcyc analog core: the leaf cells wired (not a leaf; benches .include it, signoff supplies
+* the leaves). Ports: supplies, enable, clock, input, the three references, the sequencer's
+* controls in, the two comparator decisions out. Nets as in the architecture's signal path.
+*
+*  VIN -> switches -> caps (sets A, B) -> INN | opamp (INP = VR0) -> OUT -> switches/mux -> CIN
+*  CIN -> cmpn (vs VTH) -> QH ; CIN -> cmpp (vs VTL) -> QL ; ladder VR0..VR2 -> VTL, VTH
+.subckt pufcyc_core VDD VSS EN CLK VIN VR0 VR1 VR2 SMP AMPA AMPB RST DA0 DA1 DA2 DB0 DB1 DB2
++ CMPEN QH QL
+xbias VDD VSS EN VBP VBN pufcyc_bias
+xamp  VDD VSS EN VBP VR0 INN OUT pufcyc_opamp
+xlad  VR0 VR2 VTL VTH EN VDD VSS pufcyc_ladder
+xcmph VDD VSS CCLK CIN VTH QH QHB pufcyc_cmpn
+xcmpl VDD VSS CCLK CIN VTL QL QLB pufcyc_cmpp
+xcaps A_TOP A_CS A_CF B_TOP B_CS B_CF VSS pufcyc_caps
+xsw   VDD VSS VIN OUT INN CIN VR0 VR1 VR2 A_TOP A_CS A_CF B_TOP B_CS B_CF
++ TA0 TAI AIN AIN_B ACO ACO_B AFO AFO_B AR0 AR1 AR1_B AR2_B TB0 TBI BCO BCO_B BFO BFO_B
++ BR0 BR1 BR1_B BR2_B RS MIN MIN_B MOU MOU_B pufcyc_switches
+xclk  VDD VSS CLK EN SMP AMPA AMPB RST DA0 DA1 DA2 DB0 DB1 DB2 CMPEN
++ TA0 TAI AIN AIN_B ACO ACO_B AFO AFO_B AR0 AR1 AR1_B AR2_B TB0 TBI BCO BCO_B BFO BFO_B
++ BR0 BR1 BR1_B BR2_B RS MIN MIN_B MOU MOU_B CCLK pufcyc_clkgen
+.ends pufcyc_core

@@ -1,0 +1,64 @@
+* Pufcyc switches: every switch of the flip-around sets, the op-amp reset and the comparator
+* input mux (decode and phases: docs/interfaces.md). Gates come from pufcyc_clkgen; the
+* PMOS gate nets (_B) are active low.
+*
+* Sizing (design review R4), at ss, -40 C, 1.14 V, full gate drive (switches bench):
+* - Switches that only pass VR0 or INN (0.3 V) are NMOS at L = 0.13 um: at 0.3 V the short
+*   device is as good as a long one (1.0 kOhm at W = 2 um), and it leaks 3.7 nA/um in
+*   power-down at ff_hot against 25 nA/um at L = 0.5 um.
+* - Transmission gates: NMOS half at L = 0.5 um (the short NMOS is off above 0.55 V at
+*   ss_cold), PMOS half at L = 0.13 um (stronger at 0.65-0.9 V than L = 0.5 um; in
+*   power-down its gate is at VDD and no PMOS terminal rises above 0.9 V, so it does not leak).
+*   The worst point of a TG is near 0.675 V, where both halves are weak.
+* - Target Ron x load <= 2 ns over 0.3-0.9 V: 400 fF on the tops, 200 fF on a bottom.
+* Junctions: as = ad = W x 0.34 um, ps = pd = 2 (W + 0.34 um), one finger.
+.subckt pufcyc_switches VDD VSS VIN OUT INN CIN VR0 VR1 VR2 A_TOP A_CS A_CF B_TOP B_CS B_CF
++ TA0 TAI AIN AIN_B ACO ACO_B AFO AFO_B AR0 AR1 AR1_B AR2_B TB0 TBI BCO BCO_B BFO BFO_B
++ BR0 BR1 BR1_B BR2_B RS MIN MIN_B MOU MOU_B
+
+* ---- set A ----
+* top to VR0, the sampling switch (opens first): 400 fF top, 1.0 kOhm -> 0.4 ns; its charge
+* lands on a top held at VR0, so it is signal-independent (an offset)
+XTA0  A_TOP TA0 VR0 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* top to INN, inside the amplify loop: 1.0 kOhm, small against the op-amp's 1/gm
+XTAI  A_TOP TAI INN VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Cs and Cf bottoms to VIN (tracking): TG, worst 6.4 kOhm near 0.675 V -> 1.3 ns on 200 fF
+XAINS A_CS AIN VIN VSS sg13_lv_nmos w=2.5u l=0.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XAINSP A_CS AIN_B VIN VDD sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XAINF A_CF AIN VIN VSS sg13_lv_nmos w=2.5u l=0.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XAINFP A_CF AIN_B VIN VDD sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+* Cs bottom to OUT (samples the residue): TG as the VIN switch
+XACO  A_CS ACO OUT VSS sg13_lv_nmos w=2.5u l=0.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XACOP A_CS ACO_B OUT VDD sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+* Cf bottom to OUT (samples, then the feedback path while amplifying): TG as above
+XAFO  A_CF AFO OUT VSS sg13_lv_nmos w=2.5u l=0.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XAFOP A_CF AFO_B OUT VDD sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+* DAC: Cs bottom to VR0 (NMOS at 0.3 V, 2.0 kOhm -> 0.4 ns), VR1 (TG at 0.6 V: 7.2 k NMOS
+* || 19 k PMOS = 5.3 kOhm -> 1.1 ns), VR2 (PMOS at 0.9 V, 2.7 kOhm -> 0.5 ns)
+XAR0  A_CS AR0 VR0 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XAR1  A_CS AR1 VR1 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XAR1P A_CS AR1_B VR1 VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XAR2P A_CS AR2_B VR2 VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+
+* ---- set B (as set A, with no VIN switch) ----
+XTB0  B_TOP TB0 VR0 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XTBI  B_TOP TBI INN VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XBCO  B_CS BCO OUT VSS sg13_lv_nmos w=2.5u l=0.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XBCOP B_CS BCO_B OUT VDD sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XBFO  B_CF BFO OUT VSS sg13_lv_nmos w=2.5u l=0.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XBFOP B_CF BFO_B OUT VDD sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XBR0  B_CS BR0 VR0 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XBR1  B_CS BR1 VR1 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XBR1P B_CS BR1_B VR1 VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XBR2P B_CS BR2_B VR2 VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+
+* ---- op-amp unity-gain reset, OUT to INN (both near 0.3 V): 2.0 kOhm ----
+XRS   OUT RS INN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ---- comparator input mux: CIN carries two comparator input pairs (about 30 fF);
+* minimum TGs, worst about 16 kOhm -> 0.5 ns, and little charge kicked into OUT ----
+XMIN  CIN MIN VIN VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMINP CIN MIN_B VIN VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMOU  CIN MOU OUT VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMOUP CIN MOU_B OUT VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends pufcyc_switches

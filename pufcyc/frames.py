@@ -1,0 +1,42 @@
+"""Codes and timing of the converter benches, from their raw files.
+
+The converter's code and valid reach the analog side through dac_bridges (0 or vdd); a code is
+read 30 ns after each rising edge of valid, where code and valid are registered together.
+"""
+from __future__ import annotations
+
+import numpy as np
+
+from .rawfile import Plot
+
+
+def rising_edges(t: np.ndarray, v: np.ndarray, level: float) -> np.ndarray:
+    """Times at which v crosses level upwards, interpolated."""
+    above = v > level
+    k = np.nonzero(~above[:-1] & above[1:])[0]
+    return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+
+
+def codes_at_valid(plot: Plot, level: float, delay: float = 30e-9) -> tuple[np.ndarray, np.ndarray]:
+    """(times of valid's rises, codes read delay after each)."""
+    t = plot["time"]
+    tv = rising_edges(t, plot["v(valid)"], level)
+    codes = np.zeros(len(tv), dtype=int)
+    for bit in range(8):
+        vb = np.interp(tv + delay, t, plot[f"v(c{bit})"])
+        codes += (vb > level).astype(int) << bit
+    return tv, codes
+
+
+def average(t: np.ndarray, y: np.ndarray, t0: float, t1: float) -> float:
+    """Time average of y over [t0, t1] by the trapezoid rule on the simulator's own points."""
+    sel = (t >= t0) & (t <= t1)
+    tt = np.concatenate(([t0], t[sel], [t1]))
+    yy = np.concatenate(([np.interp(t0, t, y)], y[sel], [np.interp(t1, t, y)]))
+    return float(np.sum(0.5 * (yy[1:] + yy[:-1]) * np.diff(tt)) / (t1 - t0))
+
+
+def ideal_code(vin: float, vr0: float = 0.3, vr2: float = 0.9) -> int:
+    """Code of the ideal 1.5-bit-per-step converter: transitions 1/8 LSB low, clamped."""
+    lsb = (vr2 - vr0) / 256
+    return int(min(255, max(0, np.floor((vin - vr0) / lsb + 0.125))))
