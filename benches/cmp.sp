@@ -72,7 +72,7 @@ while c < 2
       let vt = vref + mid
       alterparam vtest = $&vt
       reset
-      tran 0.2n 420n
+      tran 1n 420n
       let half = v(vdd)[0] / 2
       if c = 0
         meas tran qf find v(qn) at=410n
@@ -100,7 +100,7 @@ while c < 2
     end
     alterparam vtest = $&vt
     reset
-    tran 0.2n 420n
+    tran 1n 420n
     let half = v(vdd)[0] / 2
     meas tran tclk when v(clk)=half rise=2
     if c = 0

@@ -13,6 +13,12 @@ XMT  TL  CLK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
 * (R4) and WL = 1 um2 for about 6 mV offset sigma; W kept at 2 um for kick-back
 XM1  XA  INP TL  VSS sg13_lv_nmos w=2u l=0.5u ng=1
 XM2  XB  INN TL  VSS sg13_lv_nmos w=2u l=0.5u ng=1
+* kick-back cancellers: copies of the input devices as MOS capacitors with
+* source and drain on CLK. Their channel (on in reset, where CLK = 0) vanishes
+* at CLK rising and returns to each input the charge that M1/M2 draw when
+* their channels form, tracking the input level and the corner
+XK1  CLK INP CLK VSS sg13_lv_nmos w=2u l=0.5u ng=1
+XK2  CLK INN CLK VSS sg13_lv_nmos w=2u l=0.5u ng=1
 * cross-coupled NMOS of the regenerative latch, minimum length for speed
 XM3  SA  SB  XA  VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XM4  SB  SA  XB  VSS sg13_lv_nmos w=2u l=0.13u ng=1

@@ -15,6 +15,11 @@ XMT  TL  CLKB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
 * WL = 1 um2 for about 3 mV offset sigma, W kept at 2 um for kick-back
 XM1  XA  INP TL  VDD sg13_lv_pmos w=2u l=0.5u ng=1
 XM2  XB  INN TL  VDD sg13_lv_pmos w=2u l=0.5u ng=1
+* kick-back cancellers: copies of the input devices as MOS capacitors with
+* source and drain on CLKB; their channel vanishes at evaluate and returns the
+* charge that M1/M2 take from the inputs when their channels form
+XK1  CLKB INP CLKB VDD sg13_lv_pmos w=2u l=0.5u ng=1
+XK2  CLKB INN CLKB VDD sg13_lv_pmos w=2u l=0.5u ng=1
 * cross-coupled PMOS of the regenerative latch (in the input stack)
 XM3  SA  SB  XA  VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XM4  SB  SA  XB  VDD sg13_lv_pmos w=2u l=0.13u ng=1

@@ -6,16 +6,26 @@
 *  CIN -> cmpn (vs VTH) -> QH ; CIN -> cmpp (vs VTL) -> QL ; ladder VR0..VR2 -> VTL, VTH
 .subckt pufcyc_core VDD VSS EN CLK VIN VR0 VR1 VR2 SMP AMPA AMPB RST DA0 DA1 DA2 DB0 DB1 DB2
 + CMPEN QH QL
-xbias VDD VSS EN VBP VBN pufcyc_bias
-xamp  VDD VSS EN VBP VR0 INN OUT pufcyc_opamp
-xlad  VR0 VR2 VTL VTH EN VDD VSS pufcyc_ladder
-xcmph VDD VSS CCLK CIN VTH QH QHB pufcyc_cmpn
-xcmpl VDD VSS CCLK CIN VTL QL QLB pufcyc_cmpp
+* Zero-volt sources: each block's supply current, and the ladder's reference currents, for the
+* power-down share of each block (design review R6). They carry no voltage.
+vi_bias VDD vdd_bias 0
+vi_amp  VDD vdd_amp 0
+vi_lad  VDD vdd_lad 0
+vi_cmp  VDD vdd_cmp 0
+vi_sw   VDD vdd_sw 0
+vi_clk  VDD vdd_clk 0
+vi_lr0  VR0 vr0_lad 0
+vi_lr2  VR2 vr2_lad 0
+xbias vdd_bias VSS EN VBP VBN pufcyc_bias
+xamp  vdd_amp VSS EN VBP VR0 INN OUT pufcyc_opamp
+xlad  vr0_lad vr2_lad VTL VTH EN vdd_lad VSS pufcyc_ladder
+xcmph vdd_cmp VSS CCLK CIN VTH QH QHB pufcyc_cmpn
+xcmpl vdd_cmp VSS CCLK CIN VTL QL QLB pufcyc_cmpp
 xcaps A_TOP A_CS A_CF B_TOP B_CS B_CF VSS pufcyc_caps
-xsw   VDD VSS VIN OUT INN CIN VR0 VR1 VR2 A_TOP A_CS A_CF B_TOP B_CS B_CF
+xsw   vdd_sw VSS VIN OUT INN CIN VR0 VR1 VR2 A_TOP A_CS A_CF B_TOP B_CS B_CF
 + TA0 TAI AIN AIN_B ACO ACO_B AFO AFO_B AR0 AR1 AR1_B AR2_B TB0 TBI BCO BCO_B BFO BFO_B
 + BR0 BR1 BR1_B BR2_B RS MIN MIN_B MOU MOU_B pufcyc_switches
-xclk  VDD VSS CLK EN SMP AMPA AMPB RST DA0 DA1 DA2 DB0 DB1 DB2 CMPEN
+xclk  vdd_clk VSS CLK EN SMP AMPA AMPB RST DA0 DA1 DA2 DB0 DB1 DB2 CMPEN
 + TA0 TAI AIN AIN_B ACO ACO_B AFO AFO_B AR0 AR1 AR1_B AR2_B TB0 TBI BCO BCO_B BFO BFO_B
 + BR0 BR1 BR1_B BR2_B RS MIN MIN_B MOU MOU_B CCLK pufcyc_clkgen
 .ends pufcyc_core

@@ -1,0 +1,100 @@
+opamp_ac: residue amplifier with its bias: open-loop gain, loop gain of the flip-around stage, replica, currents
+* The op-amp's operating point is held by an ideal DC loop (EDC, LFB): OUT sits at
+* VOUT = 0.3 + the offset VOFF. For the DC gain, CAC ties INN to the AC source VAC
+* (1 Hz); for the loop gain, CAC is shrunk away and the flip-around load is broken
+* at OUT by Tian's probe (VI, II): Cf = Cs = 200 fF, the other set sampling OUT
+* (400 fF), comparator and wiring (50 fF): about 0.6 pF and beta about 0.44.
+VDD vdd 0 {vdd}
+VEN en 0 pwl(0 {vdd} 100n {vdd} 101n 0 1.1u 0 1.101u {vdd})
+VR0 vr0 0 0.3
+XB vdd 0 en vbp vbn pufcyc_bias
+XA vdd 0 en vbp vr0 inn out pufcyc_opamp
+* Tian's probe between the op-amp's output and its load
+VI outn out dc 0 ac 0
+II 0 outn dc 0 ac 0
+CF outn inn 200f
+CS inn vr0 200f
+CL outn vr0 450f
+* ideal DC loop for the operating point (open above 100 Hz), and the 1 Hz drive
+EDC fbx 0 out 0 1
+VOFF fbx fbdc dc 0.3
+LFB fbdc inn 1e9
+CAC inn vac 1e-18
+VAC vac 0 dc 0.3 ac 0
+* transient only: a 1 kOhm DC path instead of LFB, so that the wake-up starts defined
+SRST inn fbdc ctl 0 swrst
+VCTL ctl 0 dc 0
+.model swrst sw(vt=0.5 vh=0.1 ron=1k roff=1e15)
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save out inn outn vbp xa.g8 xa.a xa.nc vdd#branch vi#branch
+foreach vt 0.3 0.6 0.9
+  let voffv = 0.3 - $vt
+  alter voff dc = $&voffv
+  * open-loop DC gain at 1 Hz
+  alter cac c = 1
+  alter vac ac = 1
+  alter vi ac = 0
+  alter ii ac = 0
+  op
+  let vsd10 = v(vdd) - v(xa.g8)
+  let vdss10 = @n.xa.xm10.nsg13_lv_pmos[vdss]
+  let margin = 1000*(vsd10 - vdss10)
+  let gds8 = @n.xa.xm8.nsg13_lv_nmos[gds]
+  let gma = @n.xa.xm6a.nsg13_lv_nmos[gm]
+  let gdsa = @n.xa.xm6a.nsg13_lv_nmos[gds]
+  let gmb = @n.xa.xm6b.nsg13_lv_nmos[gm]
+  let gmbb = @n.xa.xm6b.nsg13_lv_nmos[gmb]
+  let gdsb = @n.xa.xm6b.nsg13_lv_nmos[gds]
+  let gm6 = gma + gdsa*(gmb - gma)/(gmb + gmbb + gdsb + gdsa)
+  let rzgm6 = gm6/gds8
+  echo "replica_margin_mv = $&margin"
+  echo "rz_gm6 = $&rzgm6"
+  echo "out_v = $&v(out)"
+  ac dec 5 1 10
+  let g = db(v(out)/v(inn))
+  meas ac dcg find g at=1
+  echo "dc_gain_db = $&dcg"
+  * loop gain of the flip-around stage (Tian): voltage, then current injection
+  alter cac c = 1e-18
+  alter vac ac = 0
+  alter vi ac = 1
+  ac dec 20 100 1e9
+  let vx1 = v(outn)
+  let ix1 = vi#branch
+  alter vi ac = 0
+  alter ii ac = 1
+  ac dec 20 100 1e9
+  let vx2 = v(outn)
+  let ix2 = vi#branch
+  let tl = -1/(1 - 1/(2*(ix1*vx2 - vx1*ix2) + vx1 + ix2))
+  let tmag = db(tl)
+  let tph = 180/pi*cph(tl)
+  meas ac ugf when tmag=0 fall=1
+  meas ac phu find tph when tmag=0 fall=1
+  let ugfm = ugf/1e6
+  let pm = 180 + phu
+  echo "ugf_mhz = $&ugfm"
+  echo "pm_deg = $&pm"
+  echo "loop_gain_db_100hz = $&tmag[0]"
+  alter ii ac = 0
+end
+* wake-up and currents: EN high, low at 0.1 us, high again at 1.1 us
+alter voff dc = -0.3
+alter vctl dc = 1
+tran 1n 3u
+let idd = -i(vdd)
+meas tran ipd avg idd from=0.9u to=1.1u
+meas tran iq avg idd from=2.7u to=3u
+meas tran vbpf avg v(vbp) from=2.7u to=3u
+let dv = abs(v(vbp) - vbpf)
+meas tran tready when dv=0.7m fall=last
+let ipdu = ipd*1e6
+let iqu = iq*1e6
+let tbias = (tready - 1.1u)*1e9
+echo "iq_ua = $&iqu"
+echo "ipd_ua = $&ipdu"
+echo "bias_ready_ns = $&tbias"
+.endc
+.end
