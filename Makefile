@@ -1,10 +1,33 @@
 # Pufcyc build: the sequencer as a shared library for ngspice's d_cosim (Verilator, vlnggen).
 # `make` builds build/cosim/pufcyc_seq.so, which the converter benches load.
+# `make example [VIN=0.35]` converts one input at the typical corner and prints the code.
+# `make test` runs the tests that CI runs: pytest, then the whole sign-off run.
 BUILD   := build/cosim
+VENV    := build/venv
+VIN     ?= 0.35
+RUNENV  := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 RTL     := rtl/pufcyc_seq.sv rtl/pufcyc_seq_cosim.sv
 VLNGGEN ?= $(firstword $(wildcard /usr/local/share/ngspice/scripts/vlnggen /usr/share/ngspice/scripts/vlnggen))
 
 all: $(BUILD)/pufcyc_seq.so
+
+$(VENV)/.ok: requirements.txt scripts/setup.sh
+	bash scripts/setup.sh
+
+setup: $(VENV)/.ok
+
+example: setup all
+	$(RUNENV) signoff sim signoff/pufcyc.toml convert --corner tt --at vin=$(VIN)
+	@cat build/signoff/pufcyc.sim.convert/spec/convert/*/post.log
+
+# The sign-off run's verdict must be SIGNOFF OPEN or PASS; signoff/pending lists what is open.
+test: setup all
+	$(RUNENV) python -m pytest -q tests
+	@echo "== signoff/pending (rows not met yet, and parts not built) =="
+	@cat signoff/pending
+	$(RUNENV) signoff run signoff/pufcyc.toml 2>&1 | tee build/signoff_run.log
+	@tail -n 1 build/signoff_run.log | grep -Eq '^SIGNOFF (OPEN|PASS)' || \
+	  { echo "verdict is not SIGNOFF OPEN or PASS"; exit 1; }
 
 # vlnggen names its output after the first argument that ends in .v; the sources are .sv, so its
 # library has no stem (it writes '.so'), renamed here. It runs in its own folder (it refuses one
@@ -24,4 +47,4 @@ lint:
 clean:
 	rm -rf $(BUILD)
 
-.PHONY: all lint clean
+.PHONY: all setup example test lint clean

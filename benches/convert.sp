@@ -1,0 +1,24 @@
+Pufcyc convert: one conversion of a DC input (the README's example)
+* EN rises 100 ns before the edge e0 = 1.25 us; the code is registered with valid 13 clocks
+* later. The input is the parameter vin (default 0.35 V; `--at vin=0.5` sets another).
+* benches/convert_post.py prints the code and the time from EN to valid.
+.param vin=0.35
+.include ../cells/pufcyc_core.spice
+.include lib/converter.spice
+vdd  vdd 0 {vdd}
+vr0  vr0 0 0.3
+vr1  vr1 0 0.6
+vr2  vr2 0 0.9
+vclk clk 0 pulse(0 {vdd} 0.25u 0.5n 0.5n 124.5n 250n)
+ven  en 0 pwl(0 0 1.15u 0 1.1505u {vdd})
+vfst fast 0 0
+vin  vin 0 {vin}
+xadc vdd 0 en clk fast vin vr0 vr1 vr2 c7 c6 c5 c4 c3 c2 c1 c0 valid qh ql pufcyc_adc
+.option method=gear reltol=1e-3
+.control
+set num_threads=1
+save v(en) v(vin) v(valid) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
+tran 1n 4.6u
+write convert.raw v(en) v(vin) v(valid) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
+.endc
+.end

@@ -1,0 +1,32 @@
+#!/usr/bin/env bash
+# Pufcyc set-up: the Debian packages the build uses, and a Python environment with the project's
+# imports (requirements.txt) in build/venv. Works with an empty HOME. The EDA tools (ngspice 45
+# with d_cosim and vlnggen, Verilator, signoff) are the machine's own: their absence is an error.
+set -euo pipefail
+cd "$(dirname "$0")/.."
+
+need=()
+for pkg in make g++ python3; do
+  command -v "$pkg" >/dev/null 2>&1 || need+=("$pkg")
+done
+if [ "${#need[@]}" -gt 0 ]; then
+  command -v apt-get >/dev/null 2>&1 || { echo "setup: missing ${need[*]} and no apt-get"; exit 1; }
+  pkgs=()
+  for p in "${need[@]}"; do
+    case "$p" in g++) pkgs+=(g++) ;; python3) pkgs+=(python3 python3-venv) ;; *) pkgs+=("$p") ;; esac
+  done
+  apt-get update -qq
+  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "${pkgs[@]}"
+fi
+for tool in ngspice verilator signoff; do
+  command -v "$tool" >/dev/null 2>&1 || { echo "setup: $tool is not on PATH"; exit 1; }
+done
+
+export PIP_NO_CACHE_DIR=1 PIP_DISABLE_PIP_VERSION_CHECK=1
+if [ ! -x build/venv/bin/python ]; then
+  python3 -m venv build/venv || {
+    command -v apt-get >/dev/null 2>&1 && apt-get update -qq &&
+      DEBIAN_FRONTEND=noninteractive apt-get install -y -qq python3-venv && python3 -m venv build/venv; }
+fi
+build/venv/bin/python -m pip install -q -r requirements.txt
+touch build/venv/.ok
