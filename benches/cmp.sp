@@ -39,104 +39,96 @@ CQBP qbp 0 3f
 
 .control
 set num_threads=1
-set noaskquit
-let nstep = 11
-let worst_ofs = 0
-let worst_t = 0
-let nbad = 0
+* Loop state is kept in shell variables: vectors made with let live in the
+* plot of the run before, which the next run does not see.
+set worst_t = 0
+set worst_o = 0
 * ---- offset search and decision time, one comparator after the other ----
 * For each comparator (c = 0: cmpn at VTH, c = 1: cmpp at VTL) and each direction
-* (first decision below, then the test level; and the reverse), a binary search over
-* +-40 mV finds the trip level of the second decision in 11 short runs (0.04 mV).
-let c = 0
-while c < 2
-  if c = 0
-    let vref = 0.675
+* (first decision below the test level, then above; or the reverse), a binary
+* search over +-40 mV finds the trip level of the second decision in 11 short
+* runs (0.04 mV); the mean of both directions is the offset, their gap the hysteresis.
+foreach c 0 1
+  if $c = 0
+    set vref = 0.675
   else
-    let vref = 0.525
+    set vref = 0.525
   end
-  let dir = 0
-  let trip = vector(2)
-  while dir < 2
-    let lo = -40m
-    let hi = 40m
-    if dir = 0
-      let pre = vref - 60m
+  foreach dir 0 1
+    set lo = -0.04
+    set hi = 0.04
+    if $dir = 0
+      let pre = $vref - 60m
     else
-      let pre = vref + 60m
+      let pre = $vref + 60m
     end
     alterparam vpre = $&pre
-    let k = 0
-    while k < nstep
-      let mid = (lo + hi) / 2
-      let vt = vref + mid
+    repeat 11
+      let mid = ($lo + $hi) / 2
+      let vt = $vref + mid
       alterparam vtest = $&vt
       reset
-      tran 1n 420n
+      tran 1n 420n 0 0.5n
       let half = v(vdd)[0] / 2
-      if c = 0
+      if $c = 0
         meas tran qf find v(qn) at=410n
       else
         meas tran qf find v(qp) at=410n
       end
       if qf > half
-        let hi = mid
+        set hi = "$&mid"
       else
-        let lo = mid
+        set lo = "$&mid"
       end
-      destroy all
-      let k = k + 1
     end
-    if dir = 0
-      let trip[0] = hi
+    * decision time at 0.1 mV beyond the bracket, Q toggling from the first decision
+    if $dir = 0
+      set trip_up = $hi
+      let vt = $vref + $hi + 0.1m
     else
-      let trip[1] = lo
-    end
-    * decision time at 0.1 mV beyond the trip level, Q toggling from the first decision
-    if dir = 0
-      let vt = vref + hi + 0.1m
-    else
-      let vt = vref + lo - 0.1m
+      set trip_dn = $lo
+      let vt = $vref + $lo - 0.1m
     end
     alterparam vtest = $&vt
     reset
-    tran 1n 420n
+    tran 1n 420n 0 0.5n
     let half = v(vdd)[0] / 2
     meas tran tclk when v(clk)=half rise=2
-    if c = 0
-      if dir = 0
-        meas tran tq when v(qn)=half rise=1 from=370n
+    * clock edge to the falling latch output (QB when Q rises, Q when it falls);
+    * the other output follows within one gate delay
+    if $c = 0
+      if $dir = 0
+        meas tran tq when v(qbn)=half fall=1 from=370n
       else
         meas tran tq when v(qn)=half fall=1 from=370n
       end
     else
-      if dir = 0
-        meas tran tq when v(qp)=half rise=1 from=370n
+      if $dir = 0
+        meas tran tq when v(qbp)=half fall=1 from=370n
       else
         meas tran tq when v(qp)=half fall=1 from=370n
       end
     end
     let td = (tq - tclk) * 1e9
-    echo "t_decide_ns_$&c_$&dir = $&td"
-    if td > worst_t
-      let worst_t = td
+    echo "t_decide_ns = $&td"
+    let wt = td
+    if td < $worst_t
+      let wt = $worst_t
     end
-    destroy all
-    let dir = dir + 1
+    set worst_t = "$&wt"
   end
-  let ofs = abs(trip[0] + trip[1]) / 2 * 1000
-  let hys = abs(trip[0] - trip[1]) * 1000
-  if abs(trip[0]) > 39m
+  let ofs = abs($trip_up + $trip_dn) / 2 * 1000
+  let hys = abs($trip_up - $trip_dn) * 1000
+  if abs($trip_up) > 39m
     let ofs = 999
   end
-  if abs(trip[1]) > 39m
+  if abs($trip_dn) > 39m
     let ofs = 999
   end
   echo "offset_mv = $&ofs"
   echo "hysteresis_mv = $&hys"
-  let c = c + 1
 end
-echo "t_decide_ns = $&worst_t"
+echo "t_decide_ns = $worst_t"
 * ---- hold through reset and kick-back: the sequence of twelve decisions ----
 alterparam vpre = 0.6
 alterparam vtest = 0.6

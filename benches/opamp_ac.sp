@@ -4,10 +4,14 @@ opamp_ac: residue amplifier with its bias: open-loop gain, loop gain of the flip
 * (1 Hz); for the loop gain, CAC is shrunk away and the flip-around load is broken
 * at OUT by Tian's probe (VI, II): Cf = Cs = 200 fF, the other set sampling OUT
 * (400 fF), comparator and wiring (50 fF): about 0.6 pF and beta about 0.44.
+* The transient takes EN low at 0.1 us and high at 1.1 us: power-down and
+* quiescent currents (VDD: op-amp, VDDB: bias) and the bias wake-up time, VBP
+* within 0.6 mV of its final value (1 % of the mirrored current, gm/Id = 16).
 VDD vdd 0 {vdd}
+VDDB vddb 0 {vdd}
 VEN en 0 pwl(0 {vdd} 100n {vdd} 101n 0 1.1u 0 1.101u {vdd})
 VR0 vr0 0 0.3
-XB vdd 0 en vbp vbn pufcyc_bias
+XB vddb 0 en vbp vbn pufcyc_bias
 XA vdd 0 en vbp vr0 inn out pufcyc_opamp
 * Tian's probe between the op-amp's output and its load
 VI outn out dc 0 ac 0
@@ -15,7 +19,7 @@ II 0 outn dc 0 ac 0
 CF outn inn 200f
 CS inn vr0 200f
 CL outn vr0 450f
-* ideal DC loop for the operating point (open above 100 Hz), and the 1 Hz drive
+* ideal DC loop for the operating point (open above 1 kHz), and the 1 Hz drive
 EDC fbx 0 out 0 1
 VOFF fbx fbdc dc 0.3
 LFB fbdc inn 1e9
@@ -28,9 +32,9 @@ VCTL ctl 0 dc 0
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save out inn outn vbp xa.g8 xa.a xa.nc vdd#branch vi#branch
+save vdd out inn outn vbp xa.g8 xa.a xa.nc vdd#branch vddb#branch vi#branch
 foreach vt 0.3 0.6 0.9
-  let voffv = 0.3 - $vt
+  let voffv = $vt - 0.3
   alter voff dc = $&voffv
   * open-loop DC gain at 1 Hz
   alter cac c = 1
@@ -60,41 +64,53 @@ foreach vt 0.3 0.6 0.9
   alter cac c = 1e-18
   alter vac ac = 0
   alter vi ac = 1
-  ac dec 20 100 1e9
+  ac dec 20 1e3 1e9
   let vx1 = v(outn)
   let ix1 = vi#branch
+  set pv = $curplot
   alter vi ac = 0
   alter ii ac = 1
-  ac dec 20 100 1e9
+  ac dec 20 1e3 1e9
   let vx2 = v(outn)
   let ix2 = vi#branch
-  let tl = -1/(1 - 1/(2*(ix1*vx2 - vx1*ix2) + vx1 + ix2))
+  let tl = -1/(1 - 1/(2*({$pv}.ix1*vx2 - {$pv}.vx1*ix2) + {$pv}.vx1 + ix2))
   let tmag = db(tl)
   let tph = 180/pi*cph(tl)
+  let tph = tph - 360*floor(tph[0]/360 + 0.5)
   meas ac ugf when tmag=0 fall=1
   meas ac phu find tph when tmag=0 fall=1
   let ugfm = ugf/1e6
   let pm = 180 + phu
   echo "ugf_mhz = $&ugfm"
   echo "pm_deg = $&pm"
-  echo "loop_gain_db_100hz = $&tmag[0]"
   alter ii ac = 0
 end
 * wake-up and currents: EN high, low at 0.1 us, high again at 1.1 us
-alter voff dc = -0.3
+alter voff dc = 0.3
 alter vctl dc = 1
 tran 1n 3u
 let idd = -i(vdd)
+let iddb = -i(vddb)
 meas tran ipd avg idd from=0.9u to=1.1u
 meas tran iq avg idd from=2.7u to=3u
+meas tran ipdb avg iddb from=0.9u to=1.1u
+meas tran iqb avg iddb from=2.7u to=3u
 meas tran vbpf avg v(vbp) from=2.7u to=3u
 let dv = abs(v(vbp) - vbpf)
-meas tran tready when dv=0.7m fall=last
-let ipdu = ipd*1e6
-let iqu = iq*1e6
+meas tran tready when dv=0.6m fall=last
+let ipdu = (ipd + ipdb)*1e6
+let iqu = (iq + iqb)*1e6
+let ipdau = ipd*1e6
+let iqau = iq*1e6
+let ipdbu = ipdb*1e6
+let iqbu = iqb*1e6
 let tbias = (tready - 1.1u)*1e9
 echo "iq_ua = $&iqu"
 echo "ipd_ua = $&ipdu"
+echo "iq_opamp_ua = $&iqau"
+echo "iq_bias_ua = $&iqbu"
+echo "ipd_opamp_ua = $&ipdau"
+echo "ipd_bias_ua = $&ipdbu"
 echo "bias_ready_ns = $&tbias"
 .endc
 .end

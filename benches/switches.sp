@@ -49,6 +49,15 @@ ie3 0 i3bcs 1u
 ib4 0 i4acs 1u
 ie4 0 i4bcs 1u
 ib5 0 i5acs 1u
+* ---- copy 6: power-down (every NMOS gate at VSS, every PMOS gate at VDD), OUT and INN at
+* VSS as the op-amp holds them, VIN at 0.9 V (the most drop), references at their levels;
+* the cap nodes and CIN float. ipd_switches_na: the current drawn from VIN and the references.
+vpin  pin  0 0.9
+vpr0  pr0  0 0.3
+vpr1  pr1  0 0.6
+vpr2  pr2  0 0.9
+X6 vdd 0 pin 0 0 p6cin pr0 pr1 pr2 p6at p6acs p6acf p6bt p6bcs p6bcf
++ 0 0 0 vdd 0 vdd 0 vdd 0 0 vdd vdd 0 0 0 vdd 0 vdd 0 0 vdd vdd 0 0 vdd 0 vdd pufcyc_switches
 .control
 set num_threads=1
 * worst Ron (kOhm) of each type, and the type's load (fF)
@@ -61,6 +70,16 @@ let n_r0 = 0
 let n_rs = 0
 let tg_r1 = 0
 let p_r2 = 0
+* the three levels of the review, filled in the sweep
+let rin3 = 0
+let rin6 = 0
+let rin9 = 0
+let out3 = 0
+let out6 = 0
+let out9 = 0
+let mux3 = 0
+let mux6 = 0
+let mux9 = 0
 let vv = 0.3
 while vv < 0.9125
   alter vl dc = $&vv
@@ -136,6 +155,10 @@ let t1 = max( max(tg_in, tg_out), max(n_r0, max(tg_r1, p_r2)) ) * 200f * 1k
 let t2 = max( max(n_top, n_inn), n_rs ) * 400f * 1k
 let t3 = tg_mux * 50f * 1k
 let tl = max( max(t1, t2), t3 ) * 1e9
+* power-down leakage (the sweep's last point: the copy 6 sources do not depend on VL)
+* (sum of what each source delivers; a source that takes current counts zero)
+let ipd = ( (abs(i(vpin))-i(vpin)) + (abs(i(vpr0))-i(vpr0)) + (abs(i(vpr1))-i(vpr1)) + (abs(i(vpr2))-i(vpr2)) ) / 2 * 1e9
+echo "ipd_switches_na = $&ipd"
 echo "ron_max_kohm = $&rmax"
 echo "ron_load_ns = $&tl"
 .endc

@@ -9,28 +9,26 @@
 * clock inverter for the tail and the reset switches
 XMI1 CLKB CLK VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMI2 CLKB CLK VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-* tail switch: on while CLKB is low (evaluate)
-XMT  TL  CLKB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
+* tail switch, on while CLKB is low (evaluate); weak on purpose (1/2) so the
+* slow integration keeps the input-referred effect of kick-back small
+XMT  TL  CLKB VDD VDD sg13_lv_pmos w=1u l=2u ng=1
 * input pair, two instances for separate mismatch draws; L = 0.5 um,
-* WL = 1 um2 for about 3 mV offset sigma, W kept at 2 um for kick-back
+* WL = 1 um2: 3.1 mV pair sigma from the kit's mismatch parameters (not yet sampled), W kept at 2 um for kick-back
 XM1  XA  INP TL  VDD sg13_lv_pmos w=2u l=0.5u ng=1
 XM2  XB  INN TL  VDD sg13_lv_pmos w=2u l=0.5u ng=1
-* kick-back cancellers: copies of the input devices as MOS capacitors with
-* source and drain on CLKB; their channel vanishes at evaluate and returns the
-* charge that M1/M2 take from the inputs when their channels form
-XK1  CLKB INP CLKB VDD sg13_lv_pmos w=2u l=0.5u ng=1
-XK2  CLKB INN CLKB VDD sg13_lv_pmos w=2u l=0.5u ng=1
 * cross-coupled PMOS of the regenerative latch (in the input stack)
 XM3  SA  SB  XA  VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XM4  SB  SA  XB  VDD sg13_lv_pmos w=2u l=0.13u ng=1
 * cross-coupled NMOS of the regenerative latch
 XM5  SA  SB  VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XM6  SB  SA  VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-* reset switches on outputs and inner nodes (no memory between decisions)
-XM7  SA  CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XM8  SB  CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XM9  XA  CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XM10 XB  CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* reset switches on outputs and inner nodes (no memory between decisions);
+* weak (0.3/4) so the charge returned at reset is spread (kick-back on OUT
+* 6.3 mV with 0.5/0.13, 4.7 mV with 0.3/4 at ff_hot)
+XM7  SA  CLKB VSS VSS sg13_lv_nmos w=0.3u l=4u ng=1
+XM8  SB  CLKB VSS VSS sg13_lv_nmos w=0.3u l=4u ng=1
+XM9  XA  CLKB VSS VSS sg13_lv_nmos w=0.3u l=4u ng=1
+XM10 XB  CLKB VSS VSS sg13_lv_nmos w=0.3u l=4u ng=1
 * NOR SR latch: INP > INN makes SB rise, which sets Q; SA = SB = 0 holds.
 * Q = NOR(SA, QB)
 XM11 N1  SA  VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1

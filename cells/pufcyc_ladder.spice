@@ -12,11 +12,11 @@ XMI1 ENB EN  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMI2 ENB EN  VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 * series switch at 0.9 V: PMOS (an NMOS has only 0.24 V of drive at ss_cold).
 * 40 um: about 105 Ohm at ss_cold (4.2 kOhm um), which moves VTH by
-* 5 uA x 105 Ohm x 5/8 = 0.33 mV. Off, its gate is at VDD above its source
+* 6 uA x 105 Ohm x 5/8 = 0.4 mV. Off, its gate is at VDD above its source
 * at 0.9 V, so it leaks far less than at V_GS = 0.
 XMS  T8  ENB VR2 VDD sg13_lv_pmos w=40u l=0.13u ng=4
-* eight equal units, W = 2 um, L = 115 um: 15 kOhm each, 120 kOhm in all,
-* 5 uA from the references; tap source resistance 3/8 x 5/8 x 120 k = 28 kOhm
+* eight equal units, W = 2 um, L = 96 um: 12.5 kOhm each, 100 kOhm in all,
+* 6 uA from the references; tap source resistance 3/8 x 5/8 x 100 k = 23 kOhm
 XR1  VR0 T1  VSS rppd w=2u l=96u
 XR2  T1  T2  VSS rppd w=2u l=96u
 XR3  T2  VTL VSS rppd w=2u l=96u
@@ -25,8 +25,8 @@ XR5  T4  VTH VSS rppd w=2u l=96u
 XR6  VTH T6  VSS rppd w=2u l=96u
 XR7  T6  T7  VSS rppd w=2u l=96u
 XR8  T7  T8  VSS rppd w=2u l=96u
-* tap decoupling against comparator kick-back: 1.5 pF each; with 28 kOhm
-* the time constant is 42 ns, 0.25 us to 1 mV from rest at 0.3 V
+* tap decoupling against comparator kick-back: 1 pF each (1.5 pF gave
+* 0.51 us to 1 mV at ss_cold); 23 kOhm x 1 pF = 23 ns, 0.29 us to 1 mV at ss_cold
 XC1  VTL VSS cap_cmim w=25.8u l=25.8u
 XC2  VTH VSS cap_cmim w=25.8u l=25.8u
 .ends pufcyc_ladder

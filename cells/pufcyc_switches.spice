@@ -8,8 +8,10 @@
 *   power-down at ff_hot against 25 nA/um at L = 0.5 um.
 * - Transmission gates: NMOS half at L = 0.5 um (the short NMOS is off above 0.55 V at
 *   ss_cold), PMOS half at L = 0.13 um (stronger at 0.65-0.9 V than L = 0.5 um; in
-*   power-down its gate is at VDD and no PMOS terminal rises above 0.9 V, so it does not leak).
+*   power-down its gate is at VDD and no PMOS terminal rises above 0.9 V).
 *   The worst point of a TG is near 0.675 V, where both halves are weak.
+* - Power-down at ff_hot, OUT and INN at VSS, VIN at 0.9 V: 61 nA from VIN and the
+*   references (switches bench).
 * - Target Ron x load <= 2 ns over 0.3-0.9 V: 400 fF on the tops, 200 fF on a bottom.
 * Junctions: as = ad = W x 0.34 um, ps = pd = 2 (W + 0.34 um), one finger.
 .subckt pufcyc_switches VDD VSS VIN OUT INN CIN VR0 VR1 VR2 A_TOP A_CS A_CF B_TOP B_CS B_CF
@@ -20,9 +22,9 @@
 * top to VR0, the sampling switch (opens first): 400 fF top, 1.0 kOhm -> 0.4 ns; its charge
 * lands on a top held at VR0, so it is signal-independent (an offset)
 XTA0  A_TOP TA0 VR0 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* top to INN, inside the amplify loop: 1.0 kOhm, small against the op-amp's 1/gm
+* top to INN, inside the amplify loop: 1.0 kOhm
 XTAI  A_TOP TAI INN VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* Cs and Cf bottoms to VIN (tracking): TG, worst 6.4 kOhm near 0.675 V -> 1.3 ns on 200 fF
+* Cs and Cf bottoms to VIN (tracking): TG, worst 5.7 kOhm near 0.675 V -> 1.14 ns on 200 fF
 XAINS A_CS AIN VIN VSS sg13_lv_nmos w=2.5u l=0.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 XAINSP A_CS AIN_B VIN VDD sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 XAINF A_CF AIN VIN VSS sg13_lv_nmos w=2.5u l=0.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
@@ -33,8 +35,8 @@ XACOP A_CS ACO_B OUT VDD sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5
 * Cf bottom to OUT (samples, then the feedback path while amplifying): TG as above
 XAFO  A_CF AFO OUT VSS sg13_lv_nmos w=2.5u l=0.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 XAFOP A_CF AFO_B OUT VDD sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
-* DAC: Cs bottom to VR0 (NMOS at 0.3 V, 2.0 kOhm -> 0.4 ns), VR1 (TG at 0.6 V: 7.2 k NMOS
-* || 19 k PMOS = 5.3 kOhm -> 1.1 ns), VR2 (PMOS at 0.9 V, 2.7 kOhm -> 0.5 ns)
+* DAC: Cs bottom to VR0 (NMOS at 0.3 V, 2.3 kOhm -> 0.46 ns), VR1 (TG at 0.6 V, 5.6 kOhm
+* -> 1.1 ns), VR2 (PMOS at 0.9 V, 2.7 kOhm -> 0.54 ns)
 XAR0  A_CS AR0 VR0 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XAR1  A_CS AR1 VR1 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XAR1P A_CS AR1_B VR1 VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
@@ -52,11 +54,11 @@ XBR1  B_CS BR1 VR1 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u 
 XBR1P B_CS BR1_B VR1 VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XBR2P B_CS BR2_B VR2 VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
-* ---- op-amp unity-gain reset, OUT to INN (both near 0.3 V): 2.0 kOhm ----
+* ---- op-amp unity-gain reset, OUT to INN (both near 0.3 V): 2.3 kOhm ----
 XRS   OUT RS INN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ---- comparator input mux: CIN carries two comparator input pairs (about 30 fF);
-* minimum TGs, worst about 16 kOhm -> 0.5 ns, and little charge kicked into OUT ----
+* small TGs, worst 16.6 kOhm -> 0.8 ns on 50 fF, and little charge kicked into OUT ----
 XMIN  CIN MIN VIN VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMINP CIN MIN_B VIN VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMOU  CIN MOU OUT VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

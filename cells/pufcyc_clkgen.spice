@@ -1,0 +1,231 @@
+* Pufcyc clock generator: decode of the sequencer's controls into the switch phases, the
+* ordered chain at every CLK rising edge (design review R7), and the comparator clock.
+* Ports, phase nets and decode: docs/interfaces.md.
+*
+* Chain at each CLK rising edge (t = 0):
+*   ~0.3 ns   group T (TA0, TB0) opens: BT = CK & !D2 forces the tops off (sampling instant)
+*   + RC1     group O opens: BO = D1 & !D2 forces every other switch off
+*   + RC2     D2 rises: BT and BO fall and every switch of the new state closes
+* D1 and D2 are CK delayed by two rppd / cap_cmim stages, so the gaps follow a passive RC
+* (+-20 % over the corners) more than gate delays. Phases bench, smallest and largest gap:
+* 1.25-1.36 ns at ff_hot, 1.58-1.78 ns at tt, 2.20-2.48 ns at ss_cold; CLK edge to the
+* last closing 3.1, 4.0 and 5.5 ns.
+* The controls change within about 1 ns of the edge (the sequencer's registers), so SMP,
+* AMPA, AMPB, RST and CMPEN pass through latches that are opaque from the edge (two gates
+* after CLK, before the controls move) until BO has reached the drivers: the O switches
+* keep their old state until they are forced off, and the new state is ready before D2.
+* Requirement on the controls: held until 0.2 ns after the CLK edge (checked at ss_cold,
+* where the latches are opaque 0.3 ns after the edge) and stable before group O opens
+* (1.5 ns after the edge at ff_hot).
+* The digits DA0-2 / DB0-2 need no latch: they change only at the edge where AMPA (AMPB)
+* rises, while TAI (TBI), which gates them, is still off; the sequencer holds them at the
+* edge where AMPA (AMPB) falls.
+* CCLK = CMPEN & !D1: the comparators fire at CLK falling (+ RC1) and return to reset at D1,
+* after the tops are open.
+*
+* Power: the logic sits on VDDG behind one sleep header (PMOS, gate EN_B = BFO_B). Every
+* phase net is driven from the ungated VDD by a gate that EN forces: TA0, TB0 and CCLK by
+* NORs with an EN_B input; the other NMOS gate nets by NORs with BO, which an ungated NAND
+* with EN holds high in sleep; the DAC and ACO nets by NANDs of those nets (so they follow
+* them into sleep); every PMOS gate net (high in sleep) by an ungated inverter or NAND.
+* A PMOS that alone holds a driver's output low in sleep leaks 8.2 nA/um at ff_hot at
+* L = 0.13 um and 0.74 nA/um at L = 0.5 um: the EN_B inputs are long, the rest short and
+* narrow. The cell takes 0.16 uA in sleep at ff_hot, 2-3 uA converting (phases bench).
+* Logic is minimum size at L = 0.13 um (NMOS 0.5 um, PMOS 1 um).
+.subckt pufcyc_clkgen VDD VSS CLK EN SMP AMPA AMPB RST DA0 DA1 DA2 DB0 DB1 DB2 CMPEN
++ TA0 TAI AIN AIN_B ACO ACO_B AFO AFO_B AR0 AR1 AR1_B AR2_B TB0 TBI BCO BCO_B BFO BFO_B
++ BR0 BR1 BR1_B BR2_B RS MIN MIN_B MOU MOU_B CCLK
+
+* ================= ungated: enable, header, BFO =================
+* EN_B is BFO_B itself: it drives the header, three drivers' sleep inputs and BFO's PMOS;
+* it moves only with EN
+XENBP BFO_B EN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XENBN BFO_B EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* BFO (the B Cf-OUT switch is on whenever EN is high): long PMOS, off in sleep
+XBFOP BFO BFO_B VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1
+XBFON BFO BFO_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* sleep header: W/L = 12/0.5: VDDG droops 66 mV during the chain at ss_cold; 12 um x 0.74 nA/um off
+XHDR  VDDG BFO_B VDD VDD sg13_lv_pmos w=12u l=0.5u ng=1
+
+* ================= gated logic (VDDG) =================
+* --- clock: EN gates CLK at the first gate ---
+XCKP1 CKB CLK VDDG VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XCKP2 CKB EN  VDDG VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XCKN1 CKB CLK CKN1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XCKN2 CKN1 EN VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* --- delay 1: CKB through R1 (rppd, 18.5 kOhm) onto C1 (cap_cmim, 81 fF): D1 = CK delayed ---
+XR1   CKB C1 VSS rppd w=0.5u l=36u
+XC1   C1 VSS cap_cmim w=7.3u l=7.3u
+XD1P  D1 C1 VDDG VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XD1N  D1 C1 VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XD1BP D1B D1 VDDG VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XD1BN D1B D1 VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* --- delay 2: D1B through R2 (23 kOhm, a longer gap: the closing path has fewer gates) onto
+* C2: D2 = D1 delayed ---
+XR2   D1B C2 VSS rppd w=0.5u l=45u
+XC2   C2 VSS cap_cmim w=7.3u l=7.3u
+XD2P  D2 C2 VDDG VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XD2N  D2 C2 VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* --- BT = NOR(CKB, D2) = CK & !D2: the tops forced off ---
+XBTP1 BTM CKB VDDG VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XBTP2 BT  D2  BTM  VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XBTN1 BT  CKB VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XBTN2 BT  D2  VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* --- BO = D1 & !D2: every other switch forced off. WO = !BO = OR(D1B, D2), then the
+* ungated NAND BO = !(WO & EN), high in sleep, drives six drivers and the latch hold ---
+XWOP1 WOM D1B VDDG VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XWOP2 WOX D2  WOM  VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XWON1 WOX D1B VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XWON2 WOX D2  VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XWOIP WO WOX VDDG VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XWOIN WO WOX VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XBOP1 BO WO  VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XBOP2 BO EN  VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XBON1 BO WO  BOM VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XBON2 BOM EN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+* --- latch hold H = NOR(CKB, BO) = CK & !BO: opaque from the edge until BO has reached the
+* drivers, transparent while BO is high (new controls), opaque again for the rest of CLK
+* high, when the controls stand still (no drop across the gate, so the node holds) ---
+XHP1  HM1 CKB VDDG VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XHP2  H   BO  HM1  VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XHN1  H   CKB VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XHN2  H   BO  VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XHBP  HB  H   VDDG VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XHBN  HB  H   VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* --- latches: a transmission gate (on while H is low) onto a node (the latched control)
+* and an inverter (its complement) ---
+XLSN  S   HB SMP  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XLSP  S   H  SMP  VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XSBP  SB  S  VDDG VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XSBN  SB  S  VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XLAN  AA  HB AMPA VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XLAP  AA  H  AMPA VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XAABP AAB AA VDDG VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XAABN AAB AA VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XLBN  AB  HB AMPB VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XLBP  AB  H  AMPB VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XABBP ABB AB VDDG VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XABBN ABB AB VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XLRN  LR  HB RST  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XLRP  LR  H  RST  VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XRBP  RB  LR VDDG VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XRBN  RB  LR VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XLCN  LC  HB CMPEN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XLCP  LC  H  CMPEN VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XCEBP CEB LC VDDG VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XCEBN CEB LC VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* ================= drivers (ungated VDD, forced by EN) =================
+* Opening (an NMOS gate falling) is one 0.5-1 um NMOS, closing a PMOS stack; 10-90 % at
+* ss_cold: TAI opens in 0.13 ns, TA0 closes in 0.19 ns, CCLK falls in 0.34 ns.
+* --- tops: NOR(x, BT, EN_B), EN_B PMOS long (sleep leakage) ---
+* TA0 = !AMPA & !BT
+XTA0P1 TA0M1 BFO_B VDD   VDD sg13_lv_pmos w=2u l=0.5u ng=1
+XTA0P2 TA0M2 AA    TA0M1 VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XTA0P3 TA0   BT    TA0M2 VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XTA0N1 TA0 BFO_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XTA0N2 TA0 AA    VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XTA0N3 TA0 BT    VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* TB0 = !AMPB & !BT
+XTB0P1 TB0M1 BFO_B VDD   VDD sg13_lv_pmos w=2u l=0.5u ng=1
+XTB0P2 TB0M2 AB    TB0M1 VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XTB0P3 TB0   BT    TB0M2 VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XTB0N1 TB0 BFO_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XTB0N2 TB0 AB    VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XTB0N3 TB0 BT    VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* --- NOR(x, BO): BO high forces the output low in sleep; PMOS 1.5 um (12 nA off) ---
+* TAI = AMPA & !BO
+XTAIP1 TAIM AAB VDD  VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
+XTAIP2 TAI  BO  TAIM VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
+XTAIN1 TAI AAB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XTAIN2 TAI BO  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* TBI = AMPB & !BO
+XTBIP1 TBIM ABB VDD  VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
+XTBIP2 TBI  BO  TBIM VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
+XTBIN1 TBI ABB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XTBIN2 TBI BO  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* AIN = SMP & !BO (two 2.5/0.5 NMOS gates, about 35 fF: wider), AIN_B = !AIN
+XAINP1 AINM SB  VDD  VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XAINP2 AIN  BO  AINM VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XAINN1 AIN SB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XAINN2 AIN BO VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XAINBP AIN_B AIN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XAINBN AIN_B AIN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* AFO = !SMP & !BO, AFO_B = !AFO
+XAFOP1 AFOM S   VDD  VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
+XAFOP2 AFO  BO  AFOM VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
+XAFON1 AFO S  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XAFON2 AFO BO VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XAFOBP AFO_B AFO VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XAFOBN AFO_B AFO VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* BCO = !AMPB & !BO, BCO_B = !BCO
+XBCOP1 BCOM AB  VDD  VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
+XBCOP2 BCO  BO  BCOM VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
+XBCON1 BCO AB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XBCON2 BCO BO VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XBCOBP BCO_B BCO VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XBCOBN BCO_B BCO VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* RS = RST & !BO
+XRSP1 RSM RB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XRSP2 RS  BO RSM VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XRSN1 RS RB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XRSN2 RS BO VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* --- nets that follow others (and so follow them into sleep) ---
+* ACO_B = !(AFO & !AMPA), ACO = !ACO_B
+XACOP1 ACO_B AFO VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XACOP2 ACO_B AAB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XACON1 ACO_B AFO ACOM VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XACON2 ACOM  AAB VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XACOIP ACO ACO_B VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XACOIN ACO ACO_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* DAC of set A from TAI (= AMPA & !BO): AR0 = TAI & DA0, AR1 = TAI & DA1, AR2_B = !(TAI & DA2)
+XA0P1 A0N TAI VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XA0P2 A0N DA0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XA0N1 A0N TAI A0M VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XA0N2 A0M DA0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XA0IP AR0 A0N VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XA0IN AR0 A0N VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XA1P1 AR1_B TAI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XA1P2 AR1_B DA1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XA1N1 AR1_B TAI A1M VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XA1N2 A1M   DA1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XA1IP AR1 AR1_B VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XA1IN AR1 AR1_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XA2P1 AR2_B TAI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XA2P2 AR2_B DA2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XA2N1 AR2_B TAI A2M VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XA2N2 A2M   DA2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* DAC of set B from TBI
+XB0P1 B0N TBI VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XB0P2 B0N DB0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XB0N1 B0N TBI B0M VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XB0N2 B0M DB0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XB0IP BR0 B0N VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XB0IN BR0 B0N VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XB1P1 BR1_B TBI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XB1P2 BR1_B DB1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XB1N1 BR1_B TBI B1M VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XB1N2 B1M   DB1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XB1IP BR1 BR1_B VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XB1IN BR1 BR1_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XB2P1 BR2_B TBI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XB2P2 BR2_B DB2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XB2N1 BR2_B TBI B2M VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XB2N2 B2M   DB2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* comparator mux: MIN follows AIN, MOU follows AFO, through inverters of their PMOS nets
+XMINP  MIN AIN_B VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMINN  MIN AIN_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMINBP MIN_B MIN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMINBN MIN_B MIN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMOUP  MOU AFO_B VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMOUN  MOU AFO_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMOUBP MOU_B MOU VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMOUBN MOU_B MOU VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* CCLK = CMPEN & !D1 & EN (two comparator clocks, about 40 fF)
+XCCP1 CCM1 BFO_B VDD  VDD sg13_lv_pmos w=3u l=0.5u ng=1
+XCCP2 CCM2 CEB   CCM1 VDD sg13_lv_pmos w=3u l=0.13u ng=1
+XCCP3 CCLK D1    CCM2 VDD sg13_lv_pmos w=3u l=0.13u ng=1
+XCCN1 CCLK BFO_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XCCN2 CCLK CEB   VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XCCN3 CCLK D1    VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+.ends pufcyc_clkgen

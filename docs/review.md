@@ -5,7 +5,7 @@ second review (issue 4). "Open" names the issue that will bring the missing test
 
 | finding | test or run | state |
 |---|---|---|
-| R1 thresholds at the centre of the redundancy window | `ladder` bench, rows ladder_taps and ladder_tap_low at every corner; row dc_linearity at every corner | ladder and dc_sweep run; the model run with comparator offsets forced to +-60 mV is open (the model's issue) |
+| R1 thresholds at the centre of the redundancy window | `ladder` bench, rows ladder_tap_high and ladder_tap_low at every corner; row dc_linearity at every corner | ladder and dc_sweep run; the model run with comparator offsets forced to +-60 mV is open (the model's issue) |
 | R2 first code at the end of clock 8 | rtl/pufcyc_seq.sv registers code and valid at the edge that ends clock 8; row first_code_time (and fast_wake_time) on `wake`, `wake_fast` | run |
 | R3 fast wake before the blocks are ready | stretch rows fast_wake_match and fast_wake_time on `wake_fast` | run; the start-up bench printing bias and op-amp ready times is open (corners issue) |
 | R4 minimum-length TGs off mid-scale at ss_cold | mid-scale D = 0 step in `settle` (row settling, every corner); `switches` bench, row switch_time | run |
