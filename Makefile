@@ -26,6 +26,8 @@ test: setup all
 	@echo "== signoff/pending (rows not met yet, and parts not built) =="
 	@cat signoff/pending
 	$(RUNENV) signoff run signoff/pufcyc.toml 2>&1 | tee build/signoff_run.log
+	@echo "== time of each bench run (R9) =="
+	$(RUNENV) python scripts/bench_times.py build/signoff/pufcyc
 	@tail -n 1 build/signoff_run.log | grep -Eq '^SIGNOFF (OPEN|PASS)' || \
 	  { echo "verdict is not SIGNOFF OPEN or PASS"; exit 1; }
 

@@ -34,7 +34,7 @@ CQBN qbn 0 3f
 CQP  qp  0 3f
 CQBP qbp 0 3f
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 abstol=1e-10 chgtol=1e-15
 .save v(vdd) v(clk) v(src) v(out) v(qn) v(qbn) v(qp) v(qbp)
 
 .control

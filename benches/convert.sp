@@ -14,7 +14,7 @@ ven  en 0 pwl(0 0 1.15u 0 1.1505u {vdd})
 vfst fast 0 0
 vin  vin 0 {vin}
 xadc vdd 0 en clk fast vin vr0 vr1 vr2 c7 c6 c5 c4 c3 c2 c1 c0 valid qh ql pufcyc_adc
-.option method=gear reltol=1e-3
+.option method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(en) v(vin) v(valid) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)

@@ -16,7 +16,7 @@ ven  en 0 pwl(0 0 0.15u 0 0.1505u {vdd} 1.15u {vdd} 1.1505u 0)
 vfst fast 0 0
 vin  vin 0 0.9
 xadc vdd 0 en clk fast vin vr0 vr1 vr2 c7 c6 c5 c4 c3 c2 c1 c0 valid qh ql pufcyc_adc
-.option method=gear reltol=1e-3
+.option method=gear reltol=1e-4
 .control
 set num_threads=1
 save i(vdd) i(vr0) i(vr1) i(vr2) i(vin) i(v.xadc.xcore.vi_bias) i(v.xadc.xcore.vi_amp)

@@ -16,7 +16,7 @@ ven  en 0 pwl(0 0 1.15u 0 1.1505u {vdd} 27.4u {vdd} 27.4005u 0 28.65u 0 28.6505u
 vfst fast 0 {fastv}
 vin  vin 0 pwl(0 0.35 28u 0.35 28.01u 0.85)
 xadc vdd 0 en clk fast vin vr0 vr1 vr2 c7 c6 c5 c4 c3 c2 c1 c0 valid qh ql pufcyc_adc
-.option method=gear reltol=1e-3
+.option method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(en) v(valid) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) i(vdd)
