@@ -27,7 +27,41 @@ capacitor sets (Cs = Cf) amplify in turn. The digits merge as `code = clamp((S +
 
 ## Results
 
-RESULTS_TABLE
+Figures from the sign-off run `signoff run signoff/pufcyc.toml` of 2026-12-25 on the tree of
+commit 935672c, except benches/cmp.sp, which then had the step limit of docs/failures.md F17 in
+place of its tolerances (spec/table.md and spec/values.csv of that run); all on the schematic
+(no layout is drawn yet). Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C), ff_hot (ff,
+1.32 V, 105 C), and ss/ff at 1.14 V, 105 C (second review, case 2).
+
+| row (limit) | bench.figure | tt | ss_cold | ff_hot | ss, 1.14 V, 105 C | ff, 1.14 V, 105 C | status |
+|---|---|---|---|---|---|---|---|
+| settling (<= 100 ns) | settle.t_settle_ns, worst of 3 steps | 81.9 | 75.2 | 74.3 | 71.7 | 77.4 | met on the schematic; binds on the extracted layout (pending: layout) |
+| opamp_gain (>= 60 dB) | opamp_ac.dc_gain_db, least of OUT 0.3/0.6/0.9 V | 70.8 | 72.6 | 65.5 | 65.4 | 62.9 | met |
+| first_vs_tenth (<= 1 LSB) | wake.code_diff_lsb | 0 | 0 | 0 | - | - | met (codes 20 and 234 at 0.35 and 0.85 V, every corner) |
+| first_code_time (<= 3.5 us) | wake.first_code_us | 3.351 | 3.351 | 3.351 | - | - | met |
+| dc_linearity (<= 2 LSB) | dc_sweep.inl_lsb | 0.857 | 0.857 | 0.857 | 0 | 0 | met |
+| sndr (>= 45 dB) | model.sndr_db | - | - | - | - | - | not built (pending: model) |
+| supply_current (<= 0.36 mA, tt) | wake.idd_ma | 0.135 | - | - | - | - | met |
+| powerdown_current (<= 2 uA, ff_hot) | powerdown.ipd_ua (VDD, references, VIN at 0.9 V) | - | - | 0.420 | - | - | met |
+| model_agreement (<= 1 LSB) | model_dc.code_diff_lsb | - | - | - | - | - | not built (pending: model) |
+| sequencer_* | seq_sim, seq_reset, seq_flow | - | - | - | - | - | not built (pending: sequencer_benches, sequencer_flow) |
+| fast_wake_match (stretch, <= 1 LSB) | wake_fast.code_diff_lsb | 0 | 0 | 0 | - | - | met |
+| fast_wake_time (stretch, <= 3.0 us) | wake_fast.first_code_us | 2.851 | 2.851 | 2.851 | - | - | met |
+| offset (reported) | dc_sweep.offset_lsb | -1 | -1 | -1 | 0 | 0 | reported |
+| gain_error (reported) | dc_sweep.gain_error_lsb | 0 | 0 | 0 | -1 | -1 | reported |
+
+The eight dc_sweep codes at tt, ss_cold and ff_hot alike: 7, 42, 76, 110, 144, 178, 212, 246 for
+0.32, 0.40, ... 0.88 V (ideal 8, 42, 76, 111, 145, 179, 213, 247). The same run met every row of
+the project's own (op-amp, bias, ladder, phases, switches); the comparator rows (cmp_hold,
+cmp_decision, cmp_kickback) stopped there at ss_cold on a simulator error (docs/failures.md, F17)
+and were then run by hand on the same run's decks with the bench's new tolerances: hold_errors 0,
+t_decide_ns 6.3 / 5.0 ns and kickback_mv 4.2 / 4.1 mV at tt / ff_hot, kickback 3.6 mV at ss_cold.
+
+Time of each bench run in that run (design review R9; scripts/bench_times.py, wall time of
+single-threaded runs, eight at a time on eight cores), in minutes, all corners of each bench
+summed: wake 44.6, wake_fast 44.0, dc_sweep 29.2, settle 8.8, cmp 2.8, phases 1.0, powerdown 0.5,
+opamp_ac 0.3, switches 0.1, ladder 0.01, planted faults 3.8; total 135 of the 150 core-minute
+budget. A whole-converter clock took about 3.5 s at ss_cold (convert bench, alone).
 
 ## Use
 
