@@ -27,10 +27,10 @@ capacitor sets (Cs = Cf) amplify in turn. The digits merge as `code = clamp((S +
 
 ## Results
 
-Figures from the sign-off run `signoff run signoff/pufcyc.toml` of 2026-12-25 on the tree of
-commit 935672c, except benches/cmp.sp, which then had the step limit of docs/failures.md F17 in
-place of its tolerances (spec/table.md and spec/values.csv of that run); all on the schematic
-(no layout is drawn yet). Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C), ff_hot (ff,
+Figures from the sign-off run of `bash .ci/run` (which runs `signoff run signoff/pufcyc.toml`)
+on a clean clone of commit e9279da, 2026-12-25 (spec/table.md and spec/values.csv of that run);
+all on the schematic (no layout is drawn yet). Verdict SIGNOFF OPEN: what failed is on
+`signoff/pending`, and both planted faults were caught. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C), ff_hot (ff,
 1.32 V, 105 C), and ss/ff at 1.14 V, 105 C (second review, case 2).
 
 | row (limit) | bench.figure | tt | ss_cold | ff_hot | ss, 1.14 V, 105 C | ff, 1.14 V, 105 C | status |
@@ -52,16 +52,17 @@ place of its tolerances (spec/table.md and spec/values.csv of that run); all on 
 
 The eight dc_sweep codes at tt, ss_cold and ff_hot alike: 7, 42, 76, 110, 144, 178, 212, 246 for
 0.32, 0.40, ... 0.88 V (ideal 8, 42, 76, 111, 145, 179, 213, 247). The same run met every row of
-the project's own (op-amp, bias, ladder, phases, switches); the comparator rows (cmp_hold,
-cmp_decision, cmp_kickback) stopped there at ss_cold on a simulator error (docs/failures.md, F17)
-and were then run by hand on the same run's decks with the bench's new tolerances: hold_errors 0,
-t_decide_ns 6.3 / 5.0 ns and kickback_mv 4.2 / 4.1 mV at tt / ff_hot, kickback 3.6 mV at ss_cold.
+the project's own: among them cmp_hold (0 hold errors), cmp_decision (worst 8.79 ns, ss_cold),
+cmp_kickback (worst 4.24 mV, tt), phase_gap (least 1.25 ns, ff_hot), phase_chain (worst 5.53 ns,
+ss_cold), opamp_replica_headroom (least 168 mV, ss_cold), ladder taps (worst 0.36 mV), and the
+second review's rows at 1.14 V, 105 C.
 
 Time of each bench run in that run (design review R9; scripts/bench_times.py, wall time of
 single-threaded runs, eight at a time on eight cores), in minutes, all corners of each bench
-summed: wake 44.6, wake_fast 44.0, dc_sweep 29.2, settle 8.8, cmp 2.8, phases 1.0, powerdown 0.5,
-opamp_ac 0.3, switches 0.1, ladder 0.01, planted faults 3.8; total 135 of the 150 core-minute
-budget. A whole-converter clock took about 3.5 s at ss_cold (convert bench, alone).
+summed: wake 42.6, wake_fast 42.2, dc_sweep 28.2, settle 8.6, cmp 1.9, phases 1.0, powerdown 0.6,
+opamp_ac 0.3, switches 0.1, ladder 0.01, planted faults 3.0; total 128.5 of the 150 core-minute
+budget; CI took 20 minutes on eight cores. A whole-converter clock took about 3.5 s at ss_cold (`signoff sim signoff/pufcyc.toml convert
+--corner ss_cold` alone: 65 s for 4.6 us).
 
 ## Use
 
