@@ -17,25 +17,22 @@ A missing or short file prints nothing and exits 1, so that the figures are miss
 import os
 import sys
 
+sys.path.insert(0, os.getcwd())
+from pufcyc.frames import crossings as _crossings  # noqa: E402
+
+
+def crossings(t, v, level):
+    """Rising and falling crossings of level, as lists (pufcyc.frames.crossings)."""
+    up, down = _crossings(t, v, level)
+    return up.tolist(), down.tolist()
+
+
 T_NETS = ["ta0", "tb0"]
 O_NETS = ["tai", "ain", "ain_b", "aco", "aco_b", "afo", "afo_b", "ar0", "ar1", "ar1_b",
           "ar2_b", "tbi", "bco", "bco_b", "br0", "br1", "br1_b", "br2_b", "rs",
           "min", "min_b", "mou", "mou_b"]
 STATIC = ["bfo", "bfo_b"]
 WINDOW = 20e-9          # a chain must end within this time of its edge
-
-
-def crossings(t, v, level):
-    """Times of rising and falling crossings of level, linearly interpolated."""
-    up, down = [], []
-    for i in range(1, len(t)):
-        a, b = v[i - 1] - level, v[i] - level
-        if a < 0 <= b or a > 0 >= b:
-            if a == b:
-                continue
-            tc = t[i - 1] + (t[i] - t[i - 1]) * (-a) / (b - a)
-            (up if b > a else down).append(tc)
-    return up, down
 
 
 def main():

@@ -10,11 +10,25 @@ import numpy as np
 from .rawfile import Plot
 
 
+def crossings(t: np.ndarray, v: np.ndarray, level: float) -> tuple[np.ndarray, np.ndarray]:
+    """(rising, falling) times at which v crosses level, linearly interpolated.
+
+    A segment rises through level when it starts below and ends at or above it, and falls when
+    it starts above and ends at or below it.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    a, b = v[:-1] - level, v[1:] - level
+    up, down = (a < 0) & (b >= 0), (a > 0) & (b <= 0)
+    hit = up | down
+    tc = np.full(len(a), np.nan)
+    tc[hit] = t[:-1][hit] + (t[1:] - t[:-1])[hit] * (-a[hit]) / (b[hit] - a[hit])
+    return tc[up], tc[down]
+
+
 def rising_edges(t: np.ndarray, v: np.ndarray, level: float) -> np.ndarray:
     """Times at which v crosses level upwards, interpolated."""
-    above = v > level
-    k = np.nonzero(~above[:-1] & above[1:])[0]
-    return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+    return crossings(t, v, level)[0]
 
 
 def codes_at_valid(plot: Plot, level: float, delay: float = 30e-9) -> tuple[np.ndarray, np.ndarray]:

@@ -63,3 +63,4 @@ def test_not_settled_raises():
 def test_already_settled_is_zero():
     t = np.linspace(0, 1e-7, 11)
     assert settling_time(t, np.full_like(t, 0.5), 0.0, t[-1], TOL) == 0.0
+
