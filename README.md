@@ -28,7 +28,7 @@ capacitor sets (Cs = Cf) amplify in turn. The digits merge as `code = clamp((S +
 ## Results
 
 Figures from the sign-off run of `bash .ci/run` (which runs `signoff run signoff/pufcyc.toml`)
-on a clean clone of commit e9279da, 2026-12-25 (spec/table.md and spec/values.csv of that run);
+on a clean clone of commit 8d92d12, 2026-12-25 (spec/table.md and spec/values.csv of that run);
 all on the schematic (no layout is drawn yet). Verdict SIGNOFF OPEN: what failed is on
 `signoff/pending`, and both planted faults were caught. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C), ff_hot (ff,
 1.32 V, 105 C), and ss/ff at 1.14 V, 105 C (second review, case 2).
@@ -59,9 +59,9 @@ second review's rows at 1.14 V, 105 C.
 
 Time of each bench run in that run (design review R9; scripts/bench_times.py, wall time of
 single-threaded runs, eight at a time on eight cores), in minutes, all corners of each bench
-summed: wake 42.6, wake_fast 42.2, dc_sweep 28.2, settle 8.6, cmp 1.9, phases 1.0, powerdown 0.6,
-opamp_ac 0.3, switches 0.1, ladder 0.01, planted faults 3.0; total 128.5 of the 150 core-minute
-budget; CI took 20 minutes on eight cores. A whole-converter clock took about 3.5 s at ss_cold (`signoff sim signoff/pufcyc.toml convert
+summed: wake 38.9, wake_fast 37.8, dc_sweep 25.2, settle 7.4, cmp 1.7, phases 0.9, powerdown 0.5,
+opamp_ac 0.2, switches 0.1, ladder 0.01, planted faults 2.6; total 115.4 of the 150 core-minute
+budget; CI took 18 minutes on eight cores. A whole-converter clock took about 3.5 s at ss_cold (`signoff sim signoff/pufcyc.toml convert
 --corner ss_cold` alone: 65 s for 4.6 us).
 
 ## Use
