@@ -2,6 +2,7 @@
 # `make` builds build/cosim/pufcyc_seq.so, which the converter benches load.
 # `make example [VIN=0.35]` converts one input at the typical corner and prints the code.
 # `make test` runs the tests that CI runs: pytest, then the whole sign-off run.
+# `make layout` runs the Magic Tcl scripts of layout/ and writes build/gds/NAME.gds.
 BUILD   := build/cosim
 VENV    := build/venv
 VIN     ?= 0.35
@@ -9,7 +10,19 @@ RUNENV  := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 RTL     := rtl/pufcyc_seq.sv rtl/pufcyc_seq_cosim.sv
 VLNGGEN ?= $(firstword $(wildcard /usr/local/share/ngspice/scripts/vlnggen /usr/share/ngspice/scripts/vlnggen))
 
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+GDS     := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/pufcyc_*.tcl))
+
 all: $(BUILD)/pufcyc_seq.so
+
+# Each script runs in its own folder under build/gds and writes $$GDS_OUT.
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.tcl
+	rm -rf build/gds/$* && mkdir -p build/gds/$*
+	cd build/gds/$* && GDS_OUT=$(CURDIR)/$@ magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    $(CURDIR)/$< > magic.log 2>&1 < /dev/null || { cat build/gds/$*/magic.log; exit 1; }
+	@test -s $@ || { cat build/gds/$*/magic.log; echo "$< wrote no GDS"; exit 1; }
 
 $(VENV)/.ok: requirements.txt scripts/setup.sh
 	bash scripts/setup.sh
@@ -49,4 +62,4 @@ lint:
 clean:
 	rm -rf $(BUILD)
 
-.PHONY: all setup example test lint clean
+.PHONY: all setup example test lint clean layout
