@@ -3,6 +3,7 @@
 # `make example [VIN=0.35]` converts one input at the typical corner and prints the code.
 # `make test` runs the tests that CI runs: pytest, then the whole sign-off run.
 # `make layout` runs the Magic Tcl scripts of layout/ and writes build/gds/NAME.gds.
+# `make cc_sweep`, `make crossings`, `make mismatch_dc`: longer runs outside CI, recorded in doc/.
 BUILD   := build/cosim
 VENV    := build/venv
 VIN     ?= 0.35
@@ -33,16 +34,29 @@ example: setup all
 	$(RUNENV) signoff sim signoff/pufcyc.toml convert --corner tt --at vin=$(VIN)
 	@cat build/signoff/pufcyc.sim.convert/spec/convert/*/post.log
 
-# The sign-off run's verdict must be SIGNOFF OPEN or PASS; signoff/pending lists what is open.
-test: setup all
+# Each sign-off run's verdict must be SIGNOFF OPEN or PASS; signoff/pending lists what is open.
+# The drawn blocks first (drc, lvs, pex and their own rows), then the converter.
+test: setup all layout
 	$(RUNENV) python -m pytest -q tests
 	@echo "== signoff/pending (rows not met yet, and parts not built) =="
 	@cat signoff/pending
-	$(RUNENV) signoff run signoff/pufcyc.toml 2>&1 | tee build/signoff_run.log
-	@echo "== time of each bench run (R9) =="
-	$(RUNENV) python scripts/bench_times.py build/signoff/pufcyc
-	@tail -n 1 build/signoff_run.log | grep -Eq '^SIGNOFF (OPEN|PASS)' || \
-	  { echo "verdict is not SIGNOFF OPEN or PASS"; exit 1; }
+	@for cfg in pufcyc_opamp pufcyc_caps pufcyc; do \
+	  $(RUNENV) signoff run signoff/$$cfg.toml 2>&1 | tee build/signoff_$$cfg.log; \
+	  tail -n 1 build/signoff_$$cfg.log | grep -Eq '^SIGNOFF (OPEN|PASS)' || \
+	    { echo "$$cfg: verdict is not SIGNOFF OPEN or PASS"; fail=1; }; \
+	done; \
+	echo "== time of each bench run (R9) =="; \
+	$(RUNENV) python scripts/bench_times.py build/signoff/pufcyc build/signoff/pufcyc_opamp build/signoff/pufcyc_caps || fail=1; \
+	exit $${fail:-0}
+
+cc_sweep: setup layout
+	$(RUNENV) python scripts/cc_sweep.py -j 2
+
+crossings: setup all layout
+	$(RUNENV) python scripts/crossings.py -j 2
+
+mismatch_dc: setup all layout
+	$(RUNENV) python scripts/mismatch_dc.py -n 4 -j 2
 
 # vlnggen names its output after the first argument that ends in .v; the sources are .sv, so its
 # library has no stem (it writes '.so'), renamed here. It runs in its own folder (it refuses one
@@ -62,4 +76,4 @@ lint:
 clean:
 	rm -rf $(BUILD)
 
-.PHONY: all setup example test lint clean layout
+.PHONY: all setup example test lint clean layout cc_sweep crossings mismatch_dc

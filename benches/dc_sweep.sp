@@ -7,15 +7,20 @@ Pufcyc dc_sweep: eight DC inputs 0.32 to 0.88 V, one conversion each, back to ba
 * inl_lsb (against the straight line through the end codes), offset_lsb and gain_error_lsb
 * (against the ideal codes 8 and 247 at 0.32 and 0.88 V), and the eight codes.
 .include ../cells/pufcyc_core.spice
+.include lib/sources.spice
 .include lib/converter.spice
 vdd  vdd 0 {vdd}
-vr0  vr0 0 0.3
-vr1  vr1 0 0.6
-vr2  vr2 0 0.9
-vclk clk 0 pulse(0 {vdd} 0.25u 0.5n 0.5n 124.5n 250n)
+vddc vddc 0 {vdd}
+vr0  vr0i 0 0.3
+vr1  vr1i 0 0.6
+vr2  vr2i 0 0.9
+xref vr0i vr1i vr2i vr0 vr1 vr2 0 pufcyc_refs
+vclk cki 0 pulse({vdd} 0 0.25u 0.5n 0.5n 124.5n 250n)
+xck  cki clk vddc 0 pufcyc_ckdrv
 ven  en 0 pwl(0 0 1.15u 0 1.1505u {vdd})
 vfst fast 0 0
-vin  vin 0 pwl(0 0.32 2.55u 0.32 2.555u 0.40 5.05u 0.40 5.055u 0.48 7.55u 0.48 7.555u 0.56 10.05u 0.56 10.055u 0.64 12.55u 0.64 12.555u 0.72 15.05u 0.72 15.055u 0.80 17.55u 0.80 17.555u 0.88)
+vin  vins 0 pwl(0 0.32 2.55u 0.32 2.555u 0.40 5.05u 0.40 5.055u 0.48 7.55u 0.48 7.555u 0.56 10.05u 0.56 10.055u 0.64 12.55u 0.64 12.555u 0.72 15.05u 0.72 15.055u 0.80 17.55u 0.80 17.555u 0.88)
+xvs  vins vin 0 pufcyc_vsrc
 xadc vdd 0 en clk fast vin vr0 vr1 vr2 c7 c6 c5 c4 c3 c2 c1 c0 valid qh ql pufcyc_adc
 .option method=gear reltol=1e-4
 .control

@@ -5,8 +5,10 @@ opamp_ac: residue amplifier with its bias: open-loop gain, loop gain of the flip
 * at OUT by Tian's probe (VI, II): Cf = Cs = 200 fF, the other set sampling OUT
 * (400 fF), comparator and wiring (50 fF): about 0.6 pF and beta about 0.44.
 * The transient takes EN low at 0.1 us and high at 1.1 us: power-down and
-* quiescent currents (VDD: op-amp, VDDB: bias) and the bias wake-up time, VBP
-* within 0.6 mV of its final value (1 % of the mirrored current, gm/Id = 16).
+* quiescent currents (VDD: op-amp, VDDB: bias), the bias wake-up time, VBP
+* within 0.6 mV of its final value (1 % of the mirrored current, gm/Id = 16), and the
+* op-amp's own ready time: OUT (held at 0.6 V by the 1 kOhm DC loop) within 1 mV of its
+* final value (R3).
 VDD vdd 0 {vdd}
 VDDB vddb 0 {vdd}
 VEN en 0 pwl(0 {vdd} 100n {vdd} 101n 0 1.1u 0 1.101u {vdd})
@@ -32,7 +34,7 @@ VCTL ctl 0 dc 0
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save vdd out inn outn vbp xa.g8 xa.a xa.nc vdd#branch vddb#branch vi#branch
+save vdd out inn outn vbp xa.g8 xa.a vdd#branch vddb#branch vi#branch
 foreach vt 0.3 0.6 0.9
   let voffv = $vt - 0.3
   alter voff dc = $&voffv
@@ -42,19 +44,20 @@ foreach vt 0.3 0.6 0.9
   alter vi ac = 0
   alter ii ac = 0
   op
-  let vsd10 = v(vdd) - v(xa.g8)
-  let vdss10 = @n.xa.xm10.nsg13_lv_pmos[vdss]
-  let margin = 1000*(vsd10 - vdss10)
-  let gds8 = @n.xa.xm8.nsg13_lv_nmos[gds]
-  let gma = @n.xa.xm6a.nsg13_lv_nmos[gm]
-  let gdsa = @n.xa.xm6a.nsg13_lv_nmos[gds]
-  let gmb = @n.xa.xm6b.nsg13_lv_nmos[gm]
-  let gmbb = @n.xa.xm6b.nsg13_lv_nmos[gmb]
-  let gdsb = @n.xa.xm6b.nsg13_lv_nmos[gds]
-  let gm6 = gma + gdsa*(gmb - gma)/(gmb + gmbb + gdsb + gdsa)
-  let rzgm6 = gm6/gds8
-  echo "replica_margin_mv = $&margin"
-  echo "rz_gm6 = $&rzgm6"
+  * R5: the replica holds V_GS8 (Rz) with 0.1 V less supply, op-amp and bias together, while
+  * M10 stays saturated (node voltages only: the extracted op-amp has no device names)
+  let vgs9 = v(xa.g8) - v(xa.a)
+  let vlo = v(vdd) - 0.1
+  set vgs9s = "$&vgs9"
+  set vhis = "$&v(vdd)"
+  alter vdd dc = $&vlo
+  alter vddb dc = $&vlo
+  op
+  let shift = 1000*abs(v(xa.g8) - v(xa.a) - $vgs9s)
+  echo "replica_shift_mv = $&shift"
+  alter vdd dc = $vhis
+  alter vddb dc = $vhis
+  op
   echo "out_v = $&v(out)"
   ac dec 5 1 10
   let g = db(v(out)/v(inn))
@@ -98,6 +101,9 @@ meas tran iqb avg iddb from=2.7u to=3u
 meas tran vbpf avg v(vbp) from=2.7u to=3u
 let dv = abs(v(vbp) - vbpf)
 meas tran tready when dv=0.6m fall=last
+meas tran voutf avg v(out) from=2.7u to=3u
+let dvo = abs(v(out) - voutf)
+meas tran toready when dvo=1m fall=last
 let ipdu = (ipd + ipdb)*1e6
 let iqu = (iq + iqb)*1e6
 let ipdau = ipd*1e6
@@ -105,6 +111,7 @@ let iqau = iq*1e6
 let ipdbu = ipdb*1e6
 let iqbu = iqb*1e6
 let tbias = (tready - 1.1u)*1e9
+let topamp = (toready - 1.1u)*1e9
 echo "iq_ua = $&iqu"
 echo "ipd_ua = $&ipdu"
 echo "iq_opamp_ua = $&iqau"
@@ -112,5 +119,6 @@ echo "iq_bias_ua = $&iqbu"
 echo "ipd_opamp_ua = $&ipdau"
 echo "ipd_bias_ua = $&ipdbu"
 echo "bias_ready_ns = $&tbias"
+echo "opamp_ready_ns = $&topamp"
 .endc
 .end

@@ -1,21 +1,28 @@
 #!/usr/bin/env python3
 """Pufcyc phases bench, post script: the ordered chain at every CLK rising edge (review R7).
 
-Reads phases.dat (written by benches/phases.sp in $SIGNOFF_DIR) and prints, one per line:
+Reads phases_N.dat (one run of benches/phases.sp for each control delay, in $SIGNOFF_DIR) and
+prints the worst over all runs, one per line:
   min_gap_ns        smallest gap over all edges of: last T opening -> first O opening, and
                     last opening (T or O) -> first closing
   max_gap_ns        largest of those gaps (the gaps must lie within 1-3 ns)
   max_chain_ns      largest time from the CLK edge (50 %) to the last event of its chain
   order_violations  edges where an O switch opens before the last T opening, a switch closes
                     before the last opening, CCLK returns to reset before the last T opening,
-                    no top opens, or a phase net moves outside the chain window (a glitch)
-  edges             how many rising edges were judged
+                    the mux moves before the last T opening, no top opens, or a phase net moves
+                    outside the chain window (a glitch)
+  mux_float_ns      longest time with both comparator-mux TGs off while EN is high (CIN floats)
+  mux_overlap_ns    longest time with both on (VIN shorted to OUT through the mux)
+  edges             how many rising edges were judged in all
 An event is a 50 % crossing: an NMOS gate opens falling through vdd/2 and closes rising; a
 PMOS gate (net ending in _B) the other way. BFO/BFO_B are on throughout (no chain).
 A missing or short file prints nothing and exits 1, so that the figures are missing.
 """
+import glob
 import os
 import sys
+
+import numpy as np
 
 sys.path.insert(0, os.getcwd())
 from pufcyc.frames import crossings as _crossings  # noqa: E402
@@ -29,43 +36,55 @@ def crossings(t, v, level):
 
 T_NETS = ["ta0", "tb0"]
 O_NETS = ["tai", "ain", "ain_b", "aco", "aco_b", "afo", "afo_b", "ar0", "ar1", "ar1_b",
-          "ar2_b", "tbi", "bco", "bco_b", "br0", "br1", "br1_b", "br2_b", "rs",
-          "min", "min_b", "mou", "mou_b"]
+          "ar2_b", "tbi", "bco", "bco_b", "br0", "br1", "br1_b", "br2_b", "rs"]
+MUX_NETS = ["min", "min_b", "mou", "mou_b"]
 STATIC = ["bfo", "bfo_b"]
 WINDOW = 20e-9          # a chain must end within this time of its edge
+STEP = 2e-12            # grid for the mux's on and off times
 
 
-def main():
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "phases.dat")
+def read(path):
+    """Columns of one phases_N.dat, by net name; None if it cannot be read or is short."""
     try:
         with open(path) as f:
             head = f.readline().split()
             rows = [list(map(float, ln.split())) for ln in f if ln.strip()]
     except (OSError, ValueError) as err:
         print("phases.py: cannot read %s: %s" % (path, err), file=sys.stderr)
-        return 1
+        return None
     if len(rows) < 100:
         print("phases.py: %s holds %d rows" % (path, len(rows)), file=sys.stderr)
-        return 1
+        return None
     names = [h.lower().replace("v(", "").replace(")", "") for h in head]
-    col = {n: i for i, n in enumerate(names)}
-    t = [r[0] for r in rows]
-    wave = {n: [r[col[n]] for r in rows] for n in names[1:]}
+    data = np.array(rows)
+    return {n: data[:, i] for i, n in enumerate(names)}
+
+
+def longest_run(mask, step):
+    """Longest run of True in mask, in seconds."""
+    edges = np.diff(np.concatenate(([0], mask.astype(int), [0])))
+    starts, ends = np.flatnonzero(edges == 1), np.flatnonzero(edges == -1)
+    return float((ends - starts).max() * step) if len(starts) else 0.0
+
+
+def judge(wave):
+    """Chain figures of one run: (min_gap, max_gap, max_chain, violations, float, overlap, edges)."""
+    t = wave["time"]
     vdd = max(wave["clk"])
     half = vdd / 2
     clk_up, _ = crossings(t, wave["clk"], half)
     en_up, _ = crossings(t, wave["en"], half)
     if not en_up:
         print("phases.py: EN never rises", file=sys.stderr)
-        return 1
+        return None
     edges = [e for e in clk_up if e > en_up[0]]
     if not edges:
         print("phases.py: no CLK edge with EN high", file=sys.stderr)
-        return 1
+        return None
 
     # opening and closing times of every phase net
     opens, closes = {}, {}
-    for n in T_NETS + O_NETS + STATIC:
+    for n in T_NETS + O_NETS + STATIC + MUX_NETS:
         up, down = crossings(t, wave[n], half)
         if n.endswith("_b"):
             opens[n], closes[n] = up, down
@@ -80,6 +99,7 @@ def main():
         t_open = [x for n in T_NETS for x in inwin(opens[n])]
         o_open = [x for n in O_NETS for x in inwin(opens[n])]
         close = [x for n in T_NETS + O_NETS for x in inwin(closes[n])]
+        mux = [x for n in MUX_NETS for x in inwin(opens[n]) + inwin(closes[n])]
         cclk = inwin(cclk_down)
         bad = False
         if not t_open or not close:
@@ -97,6 +117,7 @@ def main():
             max_gap = max(max_gap, g2)
             bad |= g2 < 0
             bad |= any(c < last_t for c in cclk)
+            bad |= any(m < last_t for m in mux)
             max_chain = max(max_chain, max(t_open + o_open + close) - e)
         violations += bad
         if os.environ.get("PHASES_VERBOSE") and t_open and close:
@@ -109,17 +130,43 @@ def main():
                   file=sys.stderr)
     # glitches: a phase net moving outside every chain window while EN is high
     first = edges[0]
-    for n in T_NETS + O_NETS + STATIC:
+    for n in T_NETS + O_NETS + STATIC + MUX_NETS:
         for x in opens[n] + closes[n]:
             if x > first and not any(e <= x <= e + WINDOW for e in edges):
                 violations += 1
+    # the mux: CIN on VIN (MIN TG) or on OUT (MOU TG), from the first edge with EN high
+    grid = np.arange(first, t[-1], STEP)
+    def on(nmos, pmos):
+        return (np.interp(grid, t, wave[nmos]) > half) | (np.interp(grid, t, wave[pmos]) < half)
+    on_in, on_out = on("min", "min_b"), on("mou", "mou_b")
+    mux_float = longest_run(~on_in & ~on_out, STEP)
+    mux_overlap = longest_run(on_in & on_out, STEP)
+    return min_gap, max_gap, max_chain, violations, mux_float, mux_overlap, len(edges)
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    paths = sorted(glob.glob(os.path.join(folder, "phases_*.dat")))
+    if not paths:
+        print("phases.py: no phases_*.dat in %s" % folder, file=sys.stderr)
+        return 1
+    runs = []
+    for p in paths:
+        wave = read(p)
+        res = judge(wave) if wave is not None else None
+        if res is None:
+            return 1
+        runs.append(res)
+    min_gap = min(r[0] for r in runs)
     if min_gap == float("inf"):
         min_gap = 0.0
     print("min_gap_ns = %.4f" % (min_gap * 1e9))
-    print("max_gap_ns = %.4f" % (max_gap * 1e9))
-    print("max_chain_ns = %.4f" % (max_chain * 1e9))
-    print("order_violations = %d" % violations)
-    print("edges = %d" % len(edges))
+    print("max_gap_ns = %.4f" % (max(r[1] for r in runs) * 1e9))
+    print("max_chain_ns = %.4f" % (max(r[2] for r in runs) * 1e9))
+    print("order_violations = %d" % sum(r[3] for r in runs))
+    print("mux_float_ns = %.4f" % (max(r[4] for r in runs) * 1e9))
+    print("mux_overlap_ns = %.4f" % (max(r[5] for r in runs) * 1e9))
+    print("edges = %d" % sum(r[6] for r in runs))
     return 0
 
 

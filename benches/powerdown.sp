@@ -6,15 +6,20 @@ Pufcyc powerdown: current of the analog blocks with EN low and CLK running
 * (never from an operating point). benches/powerdown_post.py prints ipd_ua (VDD, the three
 * references and VIN, each taken by magnitude and summed) and each block's share (R6).
 .include ../cells/pufcyc_core.spice
+.include lib/sources.spice
 .include lib/converter.spice
 vdd  vdd 0 {vdd}
-vr0  vr0 0 0.3
-vr1  vr1 0 0.6
-vr2  vr2 0 0.9
-vclk clk 0 pulse(0 {vdd} 0.25u 0.5n 0.5n 124.5n 250n)
+vddc vddc 0 {vdd}
+vr0  vr0i 0 0.3
+vr1  vr1i 0 0.6
+vr2  vr2i 0 0.9
+xref vr0i vr1i vr2i vr0 vr1 vr2 0 pufcyc_refs
+vclk cki 0 pulse({vdd} 0 0.25u 0.5n 0.5n 124.5n 250n)
+xck  cki clk vddc 0 pufcyc_ckdrv
 ven  en 0 pwl(0 0 0.15u 0 0.1505u {vdd} 1.15u {vdd} 1.1505u 0)
 vfst fast 0 0
-vin  vin 0 0.9
+vin  vins 0 0.9
+xvs  vins vin 0 pufcyc_vsrc
 xadc vdd 0 en clk fast vin vr0 vr1 vr2 c7 c6 c5 c4 c3 c2 c1 c0 valid qh ql pufcyc_adc
 .option method=gear reltol=1e-4
 .control

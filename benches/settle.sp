@@ -1,7 +1,9 @@
 Pufcyc settle: gain-of-two steps of the residue stage, 0.3->0.9 V, 0.9->0.3 V, and mid-scale D = 0
 * The analog core (op-amp, bias, capacitor sets, switches, clkgen; the comparators and ladder
-* load OUT as in use) driven by the controls the sequencer would give, changing 1 ns after each
-* CLK rising edge (edges at k x 250 ns). EN is high from the start.
+* load OUT as in use) driven by the controls the sequencer would give (CLK rising edges at
+* k x 250 ns): SMP, AMPA, AMPB, RST at the CLK falling edge before their clock, the digits at
+* the rising edge, each 0.26 ns late (a flop). EN rises at 0.15 us, from sleep, 100 ns
+* before the first wait clock.
 *   clocks 0-3 (0.25-1.25 us): op-amp reset, set A samples VIN = 0.6 V
 *   clock 4: A amplifies with D = -1: OUT 0.3 -> 0.9 V (step "up"); B samples OUT
 *   clock 5: B amplifies with D = +1 (OUT stays 0.9 V); A samples VIN = 0.3 V
@@ -11,24 +13,29 @@ Pufcyc settle: gain-of-two steps of the residue stage, 0.3->0.9 V, 0.9->0.3 V, a
 * benches/settle_post.py prints t_settle_ns of each step: from the CLK edge that starts the
 * amplify clock to the last time OUT is 1 mV from its value at the end of that clock.
 .include ../cells/pufcyc_core.spice
+.include lib/sources.spice
 vdd  vdd 0 {vdd}
-vr0  vr0 0 0.3
-vr1  vr1 0 0.6
-vr2  vr2 0 0.9
-vclk clk 0 pulse(0 {vdd} 0.25u 0.5n 0.5n 124.5n 250n)
-ven  en 0 {vdd}
-vin  vin 0 pwl(0 0.6 1.3u 0.6 1.305u 0.3 1.8u 0.3 1.805u 0.6)
+vddc vddc 0 {vdd}
+vr0  vr0i 0 0.3
+vr1  vr1i 0 0.6
+vr2  vr2i 0 0.9
+xref vr0i vr1i vr2i vr0 vr1 vr2 0 pufcyc_refs
+vclk cki 0 pulse({vdd} 0 0.25u 0.5n 0.5n 124.5n 250n)
+xck  cki clk vddc 0 pufcyc_ckdrv
+ven  en 0 pwl(0 0 0.15u 0 0.1505u {vdd})
+vin  vins 0 pwl(0 0.6 1.3u 0.6 1.305u 0.3 1.8u 0.3 1.805u 0.6)
+xvs  vins vin 0 pufcyc_vsrc
 vcmpen cmpen 0 0
-vsmp   smp 0 pwl(0 0 0.251u 0 0.2512u {vdd} 1.251u {vdd} 1.2512u 0 1.501u 0 1.5012u {vdd} 1.751u {vdd} 1.7512u 0 2.001u 0 2.0012u {vdd} 2.501u {vdd} 2.5012u 0 2.751u 0 2.7512u {vdd})
-vampa  ampa 0 pwl(0 0 1.251u 0 1.2512u {vdd} 1.501u {vdd} 1.5012u 0 1.751u 0 1.7512u {vdd} 2.001u {vdd} 2.0012u 0 2.501u 0 2.5012u {vdd} 2.751u {vdd} 2.7512u 0)
-vampb  ampb 0 pwl(0 0 1.501u 0 1.5012u {vdd} 1.751u {vdd} 1.7512u 0)
-vrst   rst 0 pwl(0 0 0.251u 0 0.2512u {vdd} 1.251u {vdd} 1.2512u 0 2.001u 0 2.0012u {vdd} 2.501u {vdd} 2.5012u 0 2.751u 0 2.7512u {vdd})
-vda0   da0 0 pwl(0 0 1.251u 0 1.2512u {vdd} 2.501u {vdd} 2.5012u 0)
-vda1   da1 0 pwl(0 0 2.501u 0 2.5012u {vdd})
+vsmp   smp 0 pwl(0 0 125.26n 0 125.46n {vdd} 1125.26n {vdd} 1125.46n 0 1375.26n 0 1375.46n {vdd} 1625.26n {vdd} 1625.46n 0 1875.26n 0 1875.46n {vdd} 2375.26n {vdd} 2375.46n 0 2625.26n 0 2625.46n {vdd})
+vampa  ampa 0 pwl(0 0 1125.26n 0 1125.46n {vdd} 1375.26n {vdd} 1375.46n 0 1625.26n 0 1625.46n {vdd} 1875.26n {vdd} 1875.46n 0 2375.26n 0 2375.46n {vdd} 2625.26n {vdd} 2625.46n 0)
+vampb  ampb 0 pwl(0 0 1375.26n 0 1375.46n {vdd} 1625.26n {vdd} 1625.46n 0)
+vrst   rst 0 pwl(0 0 125.26n 0 125.46n {vdd} 1125.26n {vdd} 1125.46n 0 1875.26n 0 1875.46n {vdd} 2375.26n {vdd} 2375.46n 0 2625.26n 0 2625.46n {vdd})
+vda0   da0 0 pwl(0 0 1250.26n 0 1250.46n {vdd} 2500.26n {vdd} 2500.46n 0)
+vda1   da1 0 pwl(0 0 2500.26n 0 2500.46n {vdd})
 vda2   da2 0 pwl(0 0)
 vdb0   db0 0 pwl(0 0)
 vdb1   db1 0 pwl(0 0)
-vdb2   db2 0 pwl(0 0 1.501u 0 1.5012u {vdd})
+vdb2   db2 0 pwl(0 0 1500.26n 0 1500.46n {vdd})
 xcore vdd 0 en clk vin vr0 vr1 vr2 smp ampa ampb rst da0 da1 da2 db0 db1 db2 cmpen qh ql
 + pufcyc_core
 .option method=gear reltol=1e-4

@@ -1,37 +1,11 @@
-* Pufcyc clock generator: decode of the sequencer's controls into the switch phases, the
-* ordered chain at every CLK rising edge (design review R7), and the comparator clock.
-* Ports, phase nets and decode: docs/interfaces.md.
-*
-* Chain at each CLK rising edge (t = 0):
-*   ~0.3 ns   group T (TA0, TB0) opens: BT = CK & !D2 forces the tops off (sampling instant)
-*   + RC1     group O opens: BO = D1 & !D2 forces every other switch off
-*   + RC2     D2 rises: BT and BO fall and every switch of the new state closes
-* D1 and D2 are CK delayed by two rppd / cap_cmim stages, so the gaps follow a passive RC
-* (+-20 % over the corners) more than gate delays. Phases bench, smallest and largest gap:
-* 1.25-1.36 ns at ff_hot, 1.58-1.78 ns at tt, 2.20-2.48 ns at ss_cold; CLK edge to the
-* last closing 3.1, 4.0 and 5.5 ns.
-* The controls change within about 1 ns of the edge (the sequencer's registers), so SMP,
-* AMPA, AMPB, RST and CMPEN pass through latches that are opaque from the edge (two gates
-* after CLK, before the controls move) until BO has reached the drivers: the O switches
-* keep their old state until they are forced off, and the new state is ready before D2.
-* Requirement on the controls: held until 0.2 ns after the CLK edge (checked at ss_cold,
-* where the latches are opaque 0.3 ns after the edge) and stable before group O opens
-* (1.5 ns after the edge at ff_hot).
-* The digits DA0-2 / DB0-2 need no latch: they change only at the edge where AMPA (AMPB)
-* rises, while TAI (TBI), which gates them, is still off; the sequencer holds them at the
-* edge where AMPA (AMPB) falls.
-* CCLK = CMPEN & !D1: the comparators fire at CLK falling (+ RC1) and return to reset at D1,
-* after the tops are open.
-*
-* Power: the logic sits on VDDG behind one sleep header (PMOS, gate EN_B = BFO_B). Every
-* phase net is driven from the ungated VDD by a gate that EN forces: TA0, TB0 and CCLK by
-* NORs with an EN_B input; the other NMOS gate nets by NORs with BO, which an ungated NAND
-* with EN holds high in sleep; the DAC and ACO nets by NANDs of those nets (so they follow
-* them into sleep); every PMOS gate net (high in sleep) by an ungated inverter or NAND.
-* A PMOS that alone holds a driver's output low in sleep leaks 8.2 nA/um at ff_hot at
-* L = 0.13 um and 0.74 nA/um at L = 0.5 um: the EN_B inputs are long, the rest short and
-* narrow. The cell takes 0.16 uA in sleep at ff_hot, 2-3 uA converting (phases bench).
-* Logic is minimum size at L = 0.13 um (NMOS 0.5 um, PMOS 1 um).
+* Pufcyc clock generator
+* Chain at each CLK rising edge: tops open (BT = CK & !D2), then group O (BO = D1 & !D2), then
+* the new state closes at D2; D1 and D2 are rppd / cap_cmim delays (gaps follow an RC, not gate
+* delays). The controls change at CLK falling and are latched only while BO is high; the digits
+* change after the edge while their DAC gates are still off. Timing window: doc/interfaces.md.
+* Sleep: logic on VDDG behind one header; every phase net is driven from VDD by a gate that EN
+* forces. A PMOS that alone holds a driver low in sleep leaks 8.2 nA/um at L = 0.13 um and
+* 0.74 nA/um at L = 0.5 um (ff_hot): the EN_B inputs are long, the rest minimum.
 .subckt pufcyc_clkgen VDD VSS CLK EN SMP AMPA AMPB RST DA0 DA1 DA2 DB0 DB1 DB2 CMPEN
 + TA0 TAI AIN AIN_B ACO ACO_B AFO AFO_B AR0 AR1 AR1_B AR2_B TB0 TBI BCO BCO_B BFO BFO_B
 + BR0 BR1 BR1_B BR2_B RS MIN MIN_B MOU MOU_B CCLK
@@ -83,37 +57,42 @@ XBOP1 BO WO  VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XBOP2 BO EN  VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XBON1 BO WO  BOM VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XBON2 BOM EN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-* --- latch hold H = NOR(CKB, BO) = CK & !BO: opaque from the edge until BO has reached the
-* drivers, transparent while BO is high (new controls), opaque again for the rest of CLK
-* high, when the controls stand still (no drop across the gate, so the node holds) ---
-XHP1  HM1 CKB VDDG VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XHP2  H   BO  HM1  VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XHN1  H   CKB VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XHN2  H   BO  VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XHBP  HB  H   VDDG VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XHBN  HB  H   VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1
-* --- latches: a transmission gate (on while H is low) onto a node (the latched control)
-* and an inverter (its complement) ---
-XLSN  S   HB SMP  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XLSP  S   H  SMP  VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+* --- latches: a transmission gate, open only while BO is high (NMOS gate BO, PMOS gate WO),
+* onto a node (the latched control), an inverter (its complement) and a weak keeper back onto
+* the node (0.15/1: the TG overdrives it about 20:1). The controls change at CLK falling and
+* stand still through the BO window of the next rising edge; the keeper holds the node through
+* the rest of the clock (by estimate, about 6 nA of TG leakage at ff_hot would move it 0.25 V in
+* 125 ns). BO is high in sleep, so the state is defined there ---
+XLSN  S   BO SMP  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XLSP  S   WO SMP  VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XSBP  SB  S  VDDG VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XSBN  SB  S  VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XLAN  AA  HB AMPA VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XLAP  AA  H  AMPA VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XSKP S SB VDDG VDD sg13_lv_pmos w=0.15u l=1u ng=1
+XSKN S SB VSS  VSS sg13_lv_nmos w=0.15u l=1u ng=1
+XLAN  AA  BO AMPA VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XLAP  AA  WO AMPA VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XAABP AAB AA VDDG VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XAABN AAB AA VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XLBN  AB  HB AMPB VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XLBP  AB  H  AMPB VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XAAKP AA AAB VDDG VDD sg13_lv_pmos w=0.15u l=1u ng=1
+XAAKN AA AAB VSS  VSS sg13_lv_nmos w=0.15u l=1u ng=1
+XLBN  AB  BO AMPB VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XLBP  AB  WO AMPB VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XABBP ABB AB VDDG VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XABBN ABB AB VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XLRN  LR  HB RST  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XLRP  LR  H  RST  VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XABKP AB ABB VDDG VDD sg13_lv_pmos w=0.15u l=1u ng=1
+XABKN AB ABB VSS  VSS sg13_lv_nmos w=0.15u l=1u ng=1
+XLRN  LR  BO RST  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XLRP  LR  WO RST  VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XRBP  RB  LR VDDG VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XRBN  RB  LR VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XLCN  LC  HB CMPEN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XLCP  LC  H  CMPEN VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XLRKP LR RB VDDG VDD sg13_lv_pmos w=0.15u l=1u ng=1
+XLRKN LR RB VSS  VSS sg13_lv_nmos w=0.15u l=1u ng=1
+XLCN  LC  BO CMPEN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XLCP  LC  WO CMPEN VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XCEBP CEB LC VDDG VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XCEBN CEB LC VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XLCKP LC CEB VDDG VDD sg13_lv_pmos w=0.15u l=1u ng=1
+XLCKN LC CEB VSS  VSS sg13_lv_nmos w=0.15u l=1u ng=1
 
 * ================= drivers (ungated VDD, forced by EN) =================
 * Opening (an NMOS gate falling) is one 0.5-1 um NMOS, closing a PMOS stack; 10-90 % at
@@ -212,13 +191,18 @@ XB2P1 BR2_B TBI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XB2P2 BR2_B DB2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XB2N1 BR2_B TBI B2M VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XB2N2 B2M   DB2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-* comparator mux: MIN follows AIN, MOU follows AFO, through inverters of their PMOS nets
-XMINP  MIN AIN_B VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMINN  MIN AIN_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* comparator mux, outside the chain: CIN is never left floating, not even in sleep.
+* MIN = S & EN (NOR with EN_B, long EN_B PMOS for sleep leakage), MOU = !MIN: in sleep CIN
+* rests on OUT, which the op-amp holds at VSS. S moves only inside the BO window, after the
+* tops are open; the two TGs overlap by about an inverter's delay (VIN to OUT through both)
+XMINP1 MINM BFO_B VDD  VDD sg13_lv_pmos w=1u l=0.5u ng=1
+XMINP2 MIN  SB    MINM VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMINN1 MIN  BFO_B VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMINN2 MIN  SB    VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMINBP MIN_B MIN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMINBN MIN_B MIN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMOUP  MOU AFO_B VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMOUN  MOU AFO_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMOUP  MOU MIN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMOUN  MOU MIN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMOUBP MOU_B MOU VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMOUBN MOU_B MOU VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 * CCLK = CMPEN & !D1 & EN (two comparator clocks, about 40 fF)

@@ -25,6 +25,19 @@ xcaps A_TOP A_CS A_CF B_TOP B_CS B_CF VSS pufcyc_caps
 xsw   vdd_sw VSS VIN OUT INN CIN VR0 VR1 VR2 A_TOP A_CS A_CF B_TOP B_CS B_CF
 + TA0 TAI AIN AIN_B ACO ACO_B AFO AFO_B AR0 AR1 AR1_B AR2_B TB0 TBI BCO BCO_B BFO BFO_B
 + BR0 BR1 BR1_B BR2_B RS MIN MIN_B MOU MOU_B pufcyc_switches
+* Wiring between the blocks (estimates for a core about 150 um across; the drawn cells bring
+* their own wiring from extraction)
+CW_INN  INN   VSS 8f
+CW_OUT  OUT   VSS 25f
+CW_AT   A_TOP VSS 5f
+CW_BT   B_TOP VSS 5f
+CW_ACS  A_CS  VSS 5f
+CW_ACF  A_CF  VSS 5f
+CW_BCS  B_CS  VSS 5f
+CW_BCF  B_CF  VSS 5f
+CW_CIN  CIN   VSS 10f
+CW_VBP  VBP   VSS 20f
+CW_CCLK CCLK  VSS 15f
 xclk  vdd_clk VSS CLK EN SMP AMPA AMPB RST DA0 DA1 DA2 DB0 DB1 DB2 CMPEN
 + TA0 TAI AIN AIN_B ACO ACO_B AFO AFO_B AR0 AR1 AR1_B AR2_B TB0 TBI BCO BCO_B BFO BFO_B
 + BR0 BR1 BR1_B BR2_B RS MIN MIN_B MOU MOU_B CCLK pufcyc_clkgen

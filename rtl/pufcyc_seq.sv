@@ -77,20 +77,28 @@ module pufcyc_seq (
   always_ff @(posedge clk or negedge en) begin
     if (!en) begin
       st <= SLEEP; w <= '0; n <= '0; s <= '0;
-      smp <= 1'b0; amp_a <= 1'b0; amp_b <= 1'b0; rst <= 1'b0;
-      da <= '0; db <= '0; cmp_en <= 1'b0; code <= '0; valid <= 1'b0;
+      da <= '0; db <= '0; code <= '0; valid <= 1'b0;
     end else begin
       st <= st_n; w <= w_n; n <= n_n; s <= s_n;
-      smp    <= !step_n;                       // wait, clock 0 and clock 9
-      rst    <= !step_n;
-      amp_a  <= step_n &&  odd_n;
-      amp_b  <= step_n && !odd_n;
-      cmp_en <= frame_n && n_n <= 4'd8;
       if (step_n &&  odd_n) da <= d_hot;       // set A starts amplifying with D_n
       if (step_n && !odd_n) db <= d_hot;       // set B starts amplifying with D_n
       valid  <= done_n;
       if (done_n)
         code <= (total < 0) ? 8'd0 : (total > 12'sd1023) ? 8'd255 : 8'(total >>> 2);
+    end
+  end
+
+  // Controls that no decision moves change at CLK falling, for the clock that the next rising
+  // edge starts: clkgen takes them at that edge, whatever their delay (second review, hold race).
+  always_ff @(negedge clk or negedge en) begin
+    if (!en) begin
+      smp <= 1'b0; amp_a <= 1'b0; amp_b <= 1'b0; rst <= 1'b0; cmp_en <= 1'b0;
+    end else begin
+      smp    <= !step_n;                       // wait, clock 0 and clock 9
+      rst    <= !step_n;
+      amp_a  <= step_n &&  odd_n;
+      amp_b  <= step_n && !odd_n;
+      cmp_en <= frame_n && n_n <= 4'd8;
     end
   end
 endmodule

@@ -6,15 +6,20 @@
 * of valid, each wake), idd_ma (VDD current averaged over the fifth frame of the first wake),
 * all computed by benches/wake_post.py from the raw file this deck writes.
 .include ../../cells/pufcyc_core.spice
+.include sources.spice
 .include converter.spice
 vdd  vdd 0 {vdd}
-vr0  vr0 0 0.3
-vr1  vr1 0 0.6
-vr2  vr2 0 0.9
-vclk clk 0 pulse(0 {vdd} 0.25u 0.5n 0.5n 124.5n 250n)
+vddc vddc 0 {vdd}
+vr0  vr0i 0 0.3
+vr1  vr1i 0 0.6
+vr2  vr2i 0 0.9
+xref vr0i vr1i vr2i vr0 vr1 vr2 0 pufcyc_refs
+vclk cki 0 pulse({vdd} 0 0.25u 0.5n 0.5n 124.5n 250n)
+xck  cki clk vddc 0 pufcyc_ckdrv
 ven  en 0 pwl(0 0 1.15u 0 1.1505u {vdd} 27.4u {vdd} 27.4005u 0 28.65u 0 28.6505u {vdd})
 vfst fast 0 {fastv}
-vin  vin 0 pwl(0 0.35 28u 0.35 28.01u 0.85)
+vin  vins 0 pwl(0 0.35 28u 0.35 28.01u 0.85)
+xvs  vins vin 0 pufcyc_vsrc
 xadc vdd 0 en clk fast vin vr0 vr1 vr2 c7 c6 c5 c4 c3 c2 c1 c0 valid qh ql pufcyc_adc
 .option method=gear reltol=1e-4
 .control
