@@ -1,33 +1,58 @@
-cmp: Pufcyc comparators (cmpn at VTH, cmpp at VTL): offset, decision time, hold through reset, kick-back
-* References: ideal sources at 0.675 V and 0.525 V (the ladder is judged by its own bench).
-* Input: an ideal source VS (search levels) in series with VH (the hold sequence),
-* through 1 kOhm (op-amp output at high frequency) onto OUT with 0.6 pF,
-* then 2 kOhm (comparator mux) onto CIN, which drives INP of both comparators.
-* Comparator clock: 4 MHz, evaluate (high) from 125 ns + k 250 ns for 125 ns, as
-* CCLK is in the converter (it fires mid-step at the converter's CLK falling).
+cmp: Pufcyc comparators in circuit: threshold error through the mux, decision time, hold, kick-back
+* Both comparators (cmpn at VTH, cmpp at VTL) sit on CIN as in the core, CIN is driven from OUT
+* through the real mux (an instance of pufcyc_switches: MOU on, every other gate off), and the
+* thresholds come from the real ladder (pufcyc_ladder, EN high).
+* OUT is driven from VS and VH through the op-amp's closed-loop output impedance in the
+* flip-around stage (op-amp and bias cells, Cs = Cf = 200 fF, 0.45 pF load), fitted to the
+* .ac run of benches/cmp_zout.sp at ss_cold, OUT = 0.6 V (`signoff sim CONFIG cmp_zout
+* --corner ss_cold`), the corner of the highest impedance: peak 2.14 kOhm near 90 MHz (2.24 at
+* OUT = 0.3 V; tt 2.01, ff_hot 1.96 kOhm); within 3 % and 2 deg from 0.1 MHz to 2.5 GHz:
+*   Zs = R0 + (R1 || L1) + (R2 || L2), on OUT with C = 0.81 pF (loop, load and Cf together);
+*   R0: 1/(loop gain) at low frequency; L1: the loop's rising output impedance; R2 || L2: the
+*   second stage's output with Cc shorted.
+* Comparator clock: 4 MHz, evaluate (high) for 125 ns, as CCLK is in the converter; the first
+* evaluate edge at tc0 (5 ns in the search runs, 125 ns in the kick-back and hold runs).
+* Figures: thr_err_n_mv and thr_err_p_mv (trip level at OUT minus the ladder tap, worst of
+* both directions, absolute), offset_mv and hysteresis_mv of each, t_decide_ns (worst, at
+* 0.1 mV beyond the trip level), hold_errors, wrong_decisions, kickback_mv (worst of the
+* evaluate and reset edges, OUT held at 0.3, 0.6 and 0.9 V).
 
-.param vthr=0.675 vtlr=0.525
-.param vpre=0.6 vtest=0.6
+.param vpre=0.6 vtest=0.6 tc0=5n
 
 VSUP vdd 0 {vdd}
-VTH  vth 0 {vthr}
-VTL  vtl 0 {vtlr}
-VCLK clk 0 PULSE(0 {vdd} 125n 1n 1n 124n 250n)
+* EN from sleep (latches defined at the operating point), 3 ns before the first evaluate edge
+VEN  en 0 PWL(0 0 2n 0 2.1n {vdd})
+VR0  vr0 0 0.3
+VR1  vr1 0 0.6
+VR2  vr2 0 0.9
+VIN  vin 0 0.6
+VCLK clk 0 PULSE(0 {vdd} {tc0} 1n 1n 124n 250n)
 
-* search levels: vpre for the first decision, vtest from 260 ns (in reset)
-VS   s1 0 PWL(0 {vpre} 260n {vpre} 262n {vtest})
+* search levels: vpre for the first decision, vtest from 2 ns after its reset edge
+VS   s1 0 PWL(0 {vpre} {tc0+127n} {vpre} {tc0+129n} {vtest})
 * hold sequence (steps in reset, 50 ns after the registering edge), zero before 500 ns;
 * levels 0.6 + step: 0.3 0.9 0.6 0.75 0.45 0.6 0.3 0.9 0.9 0.45 0.6 0.6
 VH   src s1 PWL(0 0 550n 0 552n -0.3 800n -0.3 802n 0.3 1050n 0.3 1052n 0
 + 1300n 0 1302n 0.15 1550n 0.15 1552n -0.15 1800n -0.15 1802n 0
 + 2050n 0 2052n -0.3 2300n -0.3 2302n 0.3 2550n 0.3 2552n 0.3
 + 2800n 0.3 2802n -0.15 3050n -0.15 3052n 0 3300n 0 3302n 0)
-RSRC src out 1k
-COUT out 0 0.6p
-RMUX out cin 2k
+* op-amp output impedance (ss_cold fit, see above)
+RZ0  src z1 35
+RZ1  z1 z2 1.2k
+LZ1  z1 z2 18u
+RZ2  z2 out 2.6k
+LZ2  z2 out 1.8u
+* 0.81 pF less the switch cell's own junctions on OUT (about 0.02 pF)
+COUT out 0 0.79p
 
-XN vdd 0 clk cin vth qn qbn pufcyc_cmpn
-XP vdd 0 clk cin vtl qp qbp pufcyc_cmpp
+* mux and every other switch of the cell; cap nodes parked on VR0 (tops) and VR1 (bottoms)
+XSW vdd 0 vin out vr0 cin vr0 vr1 vr2 vr0 vr1 vr1 vr0 vr1 vr1
++ 0 0 0 vdd 0 vdd 0 vdd 0 0 vdd vdd 0 0 0 vdd 0 vdd
++ 0 0 vdd vdd 0 0 vdd vdd 0 pufcyc_switches
+XL  vr0 vr2 vtl vth vdd vdd 0 pufcyc_ladder
+
+XN vdd 0 clk cin vth qn qbn en pufcyc_cmpn
+XP vdd 0 clk cin vtl qp qbp en pufcyc_cmpp
 * sequencer flip-flop inputs
 CQN  qn  0 3f
 CQBN qbn 0 3f
@@ -35,19 +60,20 @@ CQP  qp  0 3f
 CQBP qbp 0 3f
 
 .option method=gear reltol=1e-4 abstol=1e-10 chgtol=1e-15
-.save v(vdd) v(clk) v(src) v(out) v(qn) v(qbn) v(qp) v(qbp)
+.save v(vdd) v(clk) v(src) v(out) v(cin) v(vth) v(vtl) v(qn) v(qbn) v(qp) v(qbp)
 
 .control
 set num_threads=1
 * Loop state is kept in shell variables: vectors made with let live in the
 * plot of the run before, which the next run does not see.
 set worst_t = 0
-set worst_o = 0
-* ---- offset search and decision time, one comparator after the other ----
-* For each comparator (c = 0: cmpn at VTH, c = 1: cmpp at VTL) and each direction
-* (first decision below the test level, then above; or the reverse), a binary
-* search over +-40 mV finds the trip level of the second decision in 11 short
-* runs (0.04 mV); the mean of both directions is the offset, their gap the hysteresis.
+* ---- trip level and decision time, one comparator after the other ----
+* For each comparator (c = 0: cmpn at VTH, c = 1: cmpp at VTL) and each direction (first
+* decision 100 mV below the nominal tap, then the test level; or from 100 mV above), a binary
+* search finds the trip level of the second decision: over +-80 mV of the tap in 10 short runs
+* (0.16 mV) from below, then over +-4 mV of that level in 6 runs (0.13 mV) from above (the
+* hysteresis is <= 0.8 mV; a trip level at the end of a search gives 999). The error is taken
+* against the tap as the ladder gives it.
 foreach c 0 1
   if $c = 0
     set vref = 0.675
@@ -55,31 +81,44 @@ foreach c 0 1
     set vref = 0.525
   end
   foreach dir 0 1
-    set lo = -0.04
-    set hi = 0.04
     if $dir = 0
-      let pre = $vref - 60m
+      set lo = -0.08
+      set hi = 0.08
+      set nrun = 10
+      let pre = $vref - 100m
     else
-      let pre = $vref + 60m
+      let lo = $trip_up - 4m
+      let hi = $trip_up + 4m
+      set lo = "$&lo"
+      set hi = "$&hi"
+      set lo0 = "$&lo"
+      set hi0 = "$&hi"
+      set nrun = 6
+      let pre = $vref + 100m
     end
     alterparam vpre = $&pre
-    repeat 11
-      let mid = ($lo + $hi) / 2
-      let vt = $vref + mid
-      alterparam vtest = $&vt
-      reset
-      tran 1n 420n 0 0.5n
-      let half = v(vdd)[0] / 2
-      if $c = 0
-        meas tran qf find v(qn) at=410n
-      else
-        meas tran qf find v(qp) at=410n
+    set irun = 0
+    repeat 10
+      if $irun < $nrun
+        let mid = ($lo + $hi) / 2
+        let vt = $vref + mid
+        alterparam vtest = $&vt
+        reset
+        tran 1n 280n 0 0.5n
+        let half = v(vdd)[0] / 2
+        if $c = 0
+          meas tran qf find v(qn) at=280n
+        else
+          meas tran qf find v(qp) at=280n
+        end
+        if qf > half
+          set hi = "$&mid"
+        else
+          set lo = "$&mid"
+        end
       end
-      if qf > half
-        set hi = "$&mid"
-      else
-        set lo = "$&mid"
-      end
+      let ir = $irun + 1
+      set irun = "$&ir"
     end
     * decision time at 0.1 mV beyond the bracket, Q toggling from the first decision
     if $dir = 0
@@ -91,22 +130,27 @@ foreach c 0 1
     end
     alterparam vtest = $&vt
     reset
-    tran 1n 420n 0 0.5n
+    tran 1n 280n 0 0.5n
     let half = v(vdd)[0] / 2
     meas tran tclk when v(clk)=half rise=2
+    if $c = 0
+      meas tran vtap find v(vth) at=254n
+    else
+      meas tran vtap find v(vtl) at=254n
+    end
     * clock edge to the falling latch output (QB when Q rises, Q when it falls);
     * the other output follows within one gate delay
     if $c = 0
       if $dir = 0
-        meas tran tq when v(qbn)=half fall=1 from=370n
+        meas tran tq when v(qbn)=half fall=1 from=250n
       else
-        meas tran tq when v(qn)=half fall=1 from=370n
+        meas tran tq when v(qn)=half fall=1 from=250n
       end
     else
       if $dir = 0
-        meas tran tq when v(qbp)=half fall=1 from=370n
+        meas tran tq when v(qbp)=half fall=1 from=250n
       else
-        meas tran tq when v(qp)=half fall=1 from=370n
+        meas tran tq when v(qp)=half fall=1 from=250n
       end
     end
     let td = (tq - tclk) * 1e9
@@ -116,20 +160,61 @@ foreach c 0 1
       let wt = $worst_t
     end
     set worst_t = "$&wt"
+    * the nominal tap less the ladder's own error
+    let tapd = $vref - vtap
+    if $dir = 0
+      set tap_up = "$&tapd"
+    else
+      set tap_dn = "$&tapd"
+    end
   end
-  let ofs = abs($trip_up + $trip_dn) / 2 * 1000
-  let hys = abs($trip_up - $trip_dn) * 1000
-  if abs($trip_up) > 39m
-    let ofs = 999
+  let eup = ($trip_up + $tap_up) * 1000
+  let edn = ($trip_dn + $tap_dn) * 1000
+  let ofs = (eup + edn) / 2
+  let hys = abs(eup - edn)
+  let terr = abs(eup)
+  if abs(edn) > terr
+    let terr = abs(edn)
   end
-  if abs($trip_dn) > 39m
-    let ofs = 999
+  * a trip level at the edge of the bracket was not found
+  if abs($trip_up) > 79m
+    let terr = 999
+  end
+  if abs($trip_dn - $lo0) < 0.2m
+    let terr = 999
+  end
+  if abs($trip_dn - $hi0) < 0.2m
+    let terr = 999
   end
   echo "offset_mv = $&ofs"
   echo "hysteresis_mv = $&hys"
+  if $c = 0
+    echo "thr_err_n_mv = $&terr"
+  else
+    echo "thr_err_p_mv = $&terr"
+  end
 end
 echo "t_decide_ns = $worst_t"
-* ---- hold through reset and kick-back: the sequence of twelve decisions ----
+* ---- kick-back on OUT: OUT held at one level, evaluate edges at 125 and 375 ns, reset edges
+* at 250 and 500 ns; the deviation of OUT from the source after the first decision ----
+alterparam tc0 = 125n
+set worst_k = 0
+foreach lv 0.3 0.6 0.9
+  alterparam vpre = $lv
+  alterparam vtest = $lv
+  reset
+  tran 1n 545n 0 0.5n
+  let dk = abs(v(out) - v(src))
+  meas tran kdev max dk from=200n to=545n
+  let kick = kdev * 1000
+  let wk = kick
+  if kick < $worst_k
+    let wk = $worst_k
+  end
+  set worst_k = "$&wk"
+end
+echo "kickback_mv = $worst_k"
+* ---- hold through reset: the sequence of twelve decisions ----
 alterparam vpre = 0.6
 alterparam vtest = 0.6
 reset
@@ -137,8 +222,6 @@ tran 1n 3375n
 linearize
 let half = v(vdd)[0] / 2
 let tt = time
-* phase since the last evaluate edge (125 ns + k 250 ns)
-let ph = tt - 125n - 250n * floor((tt - 125n) / 250n)
 * expected decisions at the eval edges 625 ns ... 3375 ns (levels of the sequence)
 compose expn values 0 1 0 1 0 0 0 1 1 0 0 0
 compose expp values 0 1 1 1 0 1 0 1 1 0 1 1
@@ -168,9 +251,5 @@ while k < 11
 end
 echo "hold_errors = $&herr"
 echo "wrong_decisions = $&derr"
-* kick-back: |OUT - source| away from the input steps (steps at 175 ns after each edge)
-let kw = (tt ge 600n) and ((ph lt 175n) or (ph gt 205n))
-let kick = vecmax(abs(v(out) - v(src)) * kw) * 1000
-echo "kickback_mv = $&kick"
 .endc
 .end

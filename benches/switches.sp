@@ -49,15 +49,16 @@ ie3 0 i3bcs 1u
 ib4 0 i4acs 1u
 ie4 0 i4bcs 1u
 ib5 0 i5acs 1u
-* ---- copy 6: power-down (every NMOS gate at VSS, every PMOS gate at VDD), OUT and INN at
-* VSS as the op-amp holds them, VIN at 0.9 V (the most drop), references at their levels;
-* the cap nodes and CIN float. ipd_switches_na: the current drawn from VIN and the references.
+* ---- copy 6: power-down as clkgen sets it (every switch off but the mux TG to OUT, so CIN
+* rests on OUT), OUT and INN at VSS as the op-amp holds them, VIN at 0.9 V (the most drop),
+* references at their levels; the cap nodes float. ipd_switches_na: the current drawn from
+* VIN and the references.
 vpin  pin  0 0.9
 vpr0  pr0  0 0.3
 vpr1  pr1  0 0.6
 vpr2  pr2  0 0.9
 X6 vdd 0 pin 0 0 p6cin pr0 pr1 pr2 p6at p6acs p6acf p6bt p6bcs p6bcf
-+ 0 0 0 vdd 0 vdd 0 vdd 0 0 vdd vdd 0 0 0 vdd 0 vdd 0 0 vdd vdd 0 0 vdd 0 vdd pufcyc_switches
++ 0 0 0 vdd 0 vdd 0 vdd 0 0 vdd vdd 0 0 0 vdd 0 vdd 0 0 vdd vdd 0 0 vdd vdd 0 pufcyc_switches
 .control
 set num_threads=1
 * worst Ron (kOhm) of each type, and the type's load (fF)

@@ -3,19 +3,22 @@
 * CLK high: evaluate; CLK low: reset (XA, XB and the outputs SA, SB precharged
 * to VDD). Q = 1 when INP > INN. During reset SA = SB = 1, which is the NAND
 * latch's hold state, so Q and QB keep the last decision through reset (R8).
-* No static current: the tail is off while CLK is low (power-down holds CLK low).
+* No static current: the tail is off while CLK is low (power-down holds CLK low). EN low
+* (sleep) sets Q = 0.
 
-.subckt pufcyc_cmpn VDD VSS CLK INP INN Q QB
-* tail switch, weak on purpose (W/L = 0.5/2): a slow integration keeps the
-* input-referred effect of kick-back small when CIN is driven through the mux
-* (trip shift at 2 kOhm: 38 mV with 4/0.13, 12 mV with 4/2, 6 mV with 0.5/2,
-* tt); the decision still takes under 2 ns at tt
-XMT  TL  CLK VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1
+.subckt pufcyc_cmpn VDD VSS CLK INP INN Q QB EN
+* tail switch, weak on purpose (W/L = 0.5/3): a slow integration keeps the input-referred
+* effect of kick-back small when CIN is driven through the mux (trip shift at 2 kOhm: 38 mV
+* with 4/0.13, 12 mV with 4/2, 6 mV with 0.5/2, tt). Kick-back of cmpn alone on OUT at
+* 0.9 V, ff at 1.32 V, -40 C: 7.0 mV with 0.5/2 and the 2 um pair, 5.7 mV with 0.5/3 and
+* 1.5 um; 4.2 mV with cmpp's kick, which is of the other sign (cmp bench)
+XMT  TL  CLK VSS VSS sg13_lv_nmos w=0.5u l=3u ng=1
 * input pair, drawn as two instances so each draws its own mismatch;
-* L = 0.5 um: lower threshold than minimum length at 0.675 V common mode
-* (R4) and WL = 1 um2: 5.5 mV pair sigma from the kit's mismatch parameters (not yet sampled); W kept at 2 um for kick-back
-XM1  XA  INP TL  VSS sg13_lv_nmos w=2u l=0.5u ng=1
-XM2  XB  INN TL  VSS sg13_lv_nmos w=2u l=0.5u ng=1
+* L = 0.5 um: lower threshold than minimum length at 0.675 V common mode (R4);
+* W = 1.5 um (WL 0.75 um2) for less gate charge kicked into CIN; its sigma against the
+* 10 mV budget is taken by the cmp_offset bench
+XM1  XA  INP TL  VSS sg13_lv_nmos w=1.5u l=0.5u ng=1
+XM2  XB  INN TL  VSS sg13_lv_nmos w=1.5u l=0.5u ng=1
 * cross-coupled NMOS of the regenerative latch, minimum length for speed
 XM3  SA  SB  XA  VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XM4  SB  SA  XB  VSS sg13_lv_nmos w=2u l=0.13u ng=1
@@ -39,9 +42,13 @@ XM11 Q   SA  VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XM12 Q   QB  VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XM13 Q   QB  N1  VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 XM14 N1  SA  VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-* QB = NAND(SB, Q)
+* QB = NAND(SB, Q, EN): EN low forces QB high and so Q low, a defined state in sleep (with
+* SA = SB = 1 the latch was bistable there: QH and QL sat near mid-rail at the operating
+* point). EN's NMOS at the VSS end, twice as wide, so the pull-down keeps its strength
 XM15 QB  SB  VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XM16 QB  Q   VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XM19 QB  EN  VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XM17 QB  Q   N2  VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XM18 N2  SB  VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XM18 N2  SB  N3  VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XM20 N3  EN  VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
 .ends pufcyc_cmpn

@@ -19,8 +19,8 @@ vi_lr2  VR2 vr2_lad 0
 xbias vdd_bias VSS EN VBP VBN pufcyc_bias
 xamp  vdd_amp VSS EN VBP VR0 INN OUT pufcyc_opamp
 xlad  vr0_lad vr2_lad VTL VTH EN vdd_lad VSS pufcyc_ladder
-xcmph vdd_cmp VSS CCLK CIN VTH QH QHB pufcyc_cmpn
-xcmpl vdd_cmp VSS CCLK CIN VTL QL QLB pufcyc_cmpp
+xcmph vdd_cmp VSS CCLK CIN VTH QH QHB EN pufcyc_cmpn
+xcmpl vdd_cmp VSS CCLK CIN VTL QL QLB EN pufcyc_cmpp
 xcaps A_TOP A_CS A_CF B_TOP B_CS B_CF VSS pufcyc_caps
 xsw   vdd_sw VSS VIN OUT INN CIN VR0 VR1 VR2 A_TOP A_CS A_CF B_TOP B_CS B_CF
 + TA0 TAI AIN AIN_B ACO ACO_B AFO AFO_B AR0 AR1 AR1_B AR2_B TB0 TBI BCO BCO_B BFO BFO_B

@@ -1,5 +1,5 @@
 * Pufcyc switches: every switch of the flip-around sets, the op-amp reset and the comparator
-* input mux (decode and phases: docs/interfaces.md). Gates come from pufcyc_clkgen; the
+* input mux (decode and phases: doc/interfaces.md). Gates come from pufcyc_clkgen; the
 * PMOS gate nets (_B) are active low.
 *
 * Sizing (design review R4), at ss, -40 C, 1.14 V, full gate drive (switches bench):
@@ -57,10 +57,15 @@ XBR2P B_CS BR2_B VR2 VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3
 * ---- op-amp unity-gain reset, OUT to INN (both near 0.3 V): 2.3 kOhm ----
 XRS   OUT RS INN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* ---- comparator input mux: CIN carries two comparator input pairs (about 30 fF);
-* small TGs, worst 16.6 kOhm -> 0.8 ns on 50 fF, and little charge kicked into OUT ----
-XMIN  CIN MIN VIN VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMINP CIN MIN_B VIN VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMOU  CIN MOU OUT VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMOUP CIN MOU_B OUT VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* ---- comparator input mux: CIN to VIN (clock 0) or OUT (clocks 1-8) ----
+* The comparators' kick-back charge drops across the mux during their decision: TGs 3/0.5
+* and 3/0.13, 4.6 kOhm worst at ss_cold (switches bench); cmpn's in-circuit threshold at
+* ss_cold 32 mV with 1 um TGs, 4.1 mV with these (cmp bench). A 200 fF cap on CIN did as
+* well, but its load on OUT raised the up step's overshoot over 1 mV at ss_cold (settle
+* 97 ns against 74 ns). In sleep CIN rests on OUT (at VSS) and MIN leaks from VIN: about
+* 75 nA at ff_hot (3 um x 25 nA/um)
+XMIN  CIN MIN VIN VSS sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMINP CIN MIN_B VIN VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMOU  CIN MOU OUT VSS sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMOUP CIN MOU_B OUT VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 .ends pufcyc_switches

@@ -24,12 +24,23 @@ Comparators: evaluate while CLK is high, reset while it is low; Q = 1 when INP >
 through reset. cmp_hi = cmpn with INP = CIN, INN = VTH gives qh; cmp_lo = cmpp with INP = CIN,
 INN = VTL gives ql. Digit D = +1 if qh, -1 if not ql, else 0.
 
-## Sequencer controls (registered at CLK rising, stable within a few ns)
+## Sequencer controls and their timing window
 
 SMP (set A tracks VIN; wait clocks, clock 9 and clock 0), AMPA (clocks 1,3,5,7), AMPB (clocks
 2,4,6,8), RST (op-amp unity-gain reset: wait clocks, 9 and 0), DA0/DA1/DA2 one-hot digit of set A
 (VR0, VR1, VR2 for D = -1, 0, +1), loaded at the edge where A starts amplifying and held; DB0..2
 the same for B; CMPEN (comparators fire at CLK falling: clocks 0..8). All low while EN is low.
+
+The window that clkgen needs, and that the sequencer's flow constrains its outputs to:
+
+| outputs | change after | must be stable by | why |
+|---|---|---|---|
+| SMP, AMPA, AMPB, RST, CMPEN | CLK falling, 0 ns or more | the next CLK rising edge | clkgen latches them only while BO is high, from about 1.4 ns after CLK rising (ff_hot) |
+| DA0-2, DB0-2 | CLK rising, 0 ns or more | CLK rising + 1.5 ns | they gate the DAC switches only once TAI (TBI) closes at D2, about 2.85 ns or more after the edge (ff_hot) |
+
+The phases bench runs a whole frame with every control and digit 0.05, 0.25, 0.5, 1.0 and 1.5 ns
+after its edge, at every corner (row phase_order: no violation); the converter benches give
+them 0.26 ns, a kit flop's clock-to-output (0.13-0.39 ns over its corners).
 
 ## Phase nets (switch gates); `_B` is the PMOS gate, active low
 
@@ -51,8 +62,8 @@ the same for B; CMPEN (comparators fire at CLK falling: clocks 0..8). All low wh
 | BR1, BR1_B | B_CS - VR1 | TG | AMPB & DB1 | O |
 | BR2_B | B_CS - VR2 | PMOS | AMPB & DB2 | O |
 | RS | OUT - INN (reset) | NMOS | RST | O |
-| MIN, MIN_B | CIN - VIN (comparator mux) | TG | SMP | O |
-| MOU, MOU_B | CIN - OUT (comparator mux) | TG | !SMP | O |
+| MIN, MIN_B | CIN - VIN (comparator mux) | TG | SMP | mux |
+| MOU, MOU_B | CIN - OUT (comparator mux) | TG | !SMP, and in sleep | mux |
 
 Order in the port lists: `TA0 TAI AIN AIN_B ACO ACO_B AFO AFO_B AR0 AR1 AR1_B AR2_B TB0 TBI BCO
 BCO_B BFO BFO_B BR0 BR1 BR1_B BR2_B RS MIN MIN_B MOU MOU_B`.
@@ -60,9 +71,13 @@ BCO_B BFO BFO_B BR0 BR1 BR1_B BR2_B RS MIN MIN_B MOU MOU_B`.
 ## The ordered chain at every CLK rising edge (R7)
 
 1. Group T (the sampling tops, TA0 and TB0) opens first: this is the sampling instant.
-2. Group O opens 1-3 ns later (bottoms, the amplifying set's INN/OUT/DAC switches, RS, the mux).
+2. Group O opens 1-3 ns later (bottoms, the amplifying set's INN/OUT/DAC switches, RS).
 3. 1-3 ns after the last opening, every switch of the new state closes (the new amplify switches
-   with their digit already stable: the controls change within 1 ns of the edge).
+   with their digit already stable).
+
+The comparator mux is outside the chain: CIN stays on OUT through clocks 1-8 and moves only at
+the SMP edges, inside the BO window, after the tops are open (the two TGs overlap by about an
+inverter's delay); in sleep CIN rests on OUT, which the op-amp holds at VSS.
 
 CCLK = CMPEN and CLK low (the comparators fire at CLK falling); its return to reset at CLK rising
 comes after step 1, so the reset kick-back lands after the sampling tops are open.
