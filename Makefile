@@ -30,7 +30,7 @@ $(VENV)/.ok: requirements.txt scripts/setup.sh
 
 setup: $(VENV)/.ok
 
-example: setup all
+example: setup all layout
 	$(RUNENV) signoff sim signoff/pufcyc.toml convert --corner tt --at vin=$(VIN)
 	@cat build/signoff/pufcyc.sim.convert/spec/convert/*/post.log
 

@@ -1,47 +1,209 @@
-Design review of the plan: second round
-=======================================
+Pufcyc design review table
+==========================
 
-Cases found by reading the plan and the specification (issue 4), each entered here as it held for
-the plan, with what the project does about it. Findings of the first round (R1-R9) and the test or
-run of every finding are in the review table (docs/review.md).
+Each finding of the project's reviews, with its failing case, its severity, the fix (or the
+reason for none) and the run that covers it. R1-R9 are the review of the plan; C1-C4 the second
+review of the plan (issue 4); V1-V6 the review of the first cut's netlists and waveforms, and
+X1-X3 the corners, mismatch and drawn core of issue 6. Rows named here are those of
+``signoff/pufcyc.toml`` (the project's own), ``signoff/pufcyc_opamp.toml``,
+``signoff/pufcyc_caps.toml`` and the locked limits; each runs at every corner unless its row
+says otherwise, in ``bash .ci/run``. Severity: *high* breaks a binding row, *medium* spends
+margin a binding row needs or hides a fault, *low* costs a figure nothing binds. "Open" names
+the row of ``signoff/pending`` that holds what is missing.
 
-C1. Sleep can short VIN through the transmission gates
-------------------------------------------------------
-With the clock generator's logic behind a sleep header, its outputs decay towards VSS in sleep,
-and so do the gates of the PMOS halves of the transmission gates: they turn on while OUT is
-pulled to VSS, and VIN (up to 0.9 V) drives current through a capacitor bottom or the comparator
-input to OUT. The power-down row counted only VDD and the references, so it could not see it.
+Figures quoted below come from ``signoff sim signoff/pufcyc.toml BENCH --corner C`` on the
+working tree of issue 6 (2026-12-25, before the closing CI run), unless a record file is named.
 
-Rule: every switch gate is driven to its off level in sleep (NMOS gates to VSS, PMOS gates to VDD)
-by gates on the ungated supply that EN itself forces; the powerdown bench holds VIN at 0.9 V and
-adds the current drawn from VIN to ipd_ua.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 33 30
 
-C2. Low supply at high temperature is the worst headroom case
--------------------------------------------------------------
-The corners run 1.14 V only at -40 C and 105 C only at 1.32 V, but the specification allows
-1.14 V at 105 C. Constant-gm bias raises the overdrive as mobility falls with temperature, so the
-op-amp's output load M7 at OUT = 0.9 V may leave saturation there while every corner passes.
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - run that covers it
+   * - R1
+     - Thresholds at the edges of the redundancy window: -5 mV of offset at 0.4475 V sticks the
+       code (2 LSB); a -1 dBFS sine near Nyquist moves up to 17 LSB.
+     - high
+     - Taps at 3/8 and 5/8 of an 8-unit rppd ladder (0.525 / 0.675 V), +-75 mV of room.
+     - ``ladder`` (rows ladder_tap_high, ladder_tap_low); dc_linearity; cmp_offset_window.
+       Open: the model run with offsets forced to +-60 mV (pending: model).
+   * - R2
+     - First code registered after 3.5 us by construction.
+     - high
+     - D9 merged directly; code and valid registered at the edge that ends clock 8.
+     - first_code_time and fast_wake_time on ``wake`` and ``wake_fast``.
+   * - R3
+     - Fast wake converts before the analog blocks are ready.
+     - medium
+     - Budgets: bias 0.25 us, op-amp and taps 0.45 us at ss_cold.
+     - bias_wake, opamp_wake (new: OUT within 1 mV after EN, 140.6 ns at ss_cold), ladder_ready;
+       fast_wake_match, fast_wake_time.
+   * - R4
+     - Minimum-length TGs off at mid-scale at ss_cold.
+     - high
+     - TG NMOS at L = 0.5 um; VR0 and INN switches NMOS, VR2 PMOS.
+     - The mid-scale D = 0 step of ``settle`` (settling); ``switches`` (switch_time).
+   * - R5
+     - No replica headroom at 1.14 V, -40 C: Rz grows, settling fails.
+     - high
+     - Long low-threshold NMOS for M6, M8, M9, M11; budget of 0.1 V.
+     - opamp_replica_headroom (V_GS8 within 5 mV with 0.1 V less supply: taken by node voltages,
+       since the extracted op-amp has no device names, doc/failures.md F26); settling at
+       ss_cold; opamp_gain_low_hot.
+   * - R6
+     - Power-down leakage budgeted per block, not per micrometre.
+     - high
+     - Width x off-current tallied per cell; sleep device in every static branch.
+     - powerdown_current (0.484 uA at ff_hot, of which VIN 0.079 uA); opamp_powerdown,
+       bias_powerdown, ladder_off, clkgen_leakage, switch_leakage (126.5 nA of 150).
+   * - R7
+     - One digit register; unordered phases at the sampling edge.
+     - high
+     - A digit register per set; one ordered chain at each edge.
+     - ``phases`` (phase_order, phase_gap, phase_gap_max, phase_chain); planted fault
+       phases_amp_early; first_vs_tenth, dc_linearity.
+   * - R8
+     - A holding latch of the wrong kind loses the decision in reset.
+     - high
+     - NAND latch after the precharged-high StrongARM, NOR after the discharged-low one.
+     - ``cmp`` (cmp_hold); planted fault cmp_wrong_latch.
+   * - R9
+     - Simulation time against CI.
+     - medium
+     - Whole sign-off run budgeted at 150 core-minutes; a clock <= 4 s.
+     - ``scripts/bench_times.py`` after every sign-off run (``make test``); the README records
+       each bench's time.
+   * - C1
+     - Sleep shorts VIN through the TGs.
+     - high
+     - Every switch gate driven off in sleep by gates on the ungated supply forced by EN.
+     - powerdown holds VIN at 0.9 V and counts its current; switch_leakage.
+   * - C2
+     - 1.14 V at 105 C never simulated.
+     - high
+     - Rows at ss and ff, 1.14 V, 105 C.
+     - opamp_gain_low_hot, settling_low_hot, dc_linearity_low_hot, cmp_threshold_*_low_hot.
+   * - C3
+     - Comparator reset kick-back at the sampling instant.
+     - medium
+     - CCLK returns to reset only after the tops open.
+     - ``phases`` counts an earlier reset as an order violation (phase_order).
+   * - C4
+     - Settling row not taken on the extracted layout.
+     - high
+     - Both blocks drawn (X3); settle simulates their extracted netlists.
+     - settling (76.8 ns at ss_cold, extracted op-amp and array), settling_low_hot,
+       settling_fast_cold.
+   * - V1
+     - Hold race: controls 0.05-0.25 ns after the CLK edge gave 9 order violations and a gap of
+       -2.63 ns at ss_cold (-1.84 ns at tt).
+     - high
+     - Controls that no decision moves change at CLK falling (rtl/pufcyc_seq.sv); clkgen latches
+       them only while BO is high, with keepers; digits at CLK rising. Window in
+       doc/interfaces.md. Converter benches give the controls 0.26 ns (d_cosim delay).
+     - ``phases`` runs the frame with every control 0.05, 0.25, 0.5, 1.0 and 1.5 ns late
+       (phase_order: 0 violations at ss_cold and ff_hot; min gap 2.18 and 1.25 ns).
+   * - V2
+     - cmpn decided "below" with CIN up to 31 mV above VTH at ss_cold (16.6 kOhm mux, bench
+       assumed 2 kOhm); CIN floated at every edge (-0.26 V to 1.2 V).
+     - high
+     - Mux outside the chain (CIN on OUT through clocks 1-8 and in sleep); 3 um mux TGs; cmpn
+       pair 1.5 um and tail 0.5/3, cmpp pair 1 um (doc/failures.md F19, F20).
+     - ``cmp`` through the real mux from the op-amp's fitted output impedance:
+       cmp_threshold_high/low (worst 4.1 mV at ss_cold, was 32 mV), their low_hot and
+       fast_cold variants, cmp_kickback (<= 4.2 mV), cmp_source_impedance; ``phases``: cin_float
+       (0.024 ns at ss_cold), cin_overlap (0.30 ns).
+   * - V3
+     - Minimum-settling compensation not shown; Cc picked at ss_cold.
+     - medium
+     - ``make cc_sweep`` (scripts/cc_sweep.py, extracted op-amp and array at tt, ss_cold,
+       ff_hot and ff at 1.32 V, -40 C; doc/settling_vs_cc.csv, doc/img/settling_vs_cc.png).
+       Cc 21 x 21 um and M8 4 um kept: the worst corner (ss_cold) settles in 76.8 ns. Not met:
+       a flat optimum (see below the table).
+     - settle prints each step's first overshoot; settling and settling_fast_cold (ff, 1.32 V,
+       -40 C) rows.
+   * - V4
+     - Ideal sources and no wire loads.
+     - medium
+     - benches/lib/sources.spice: references through 200 Ohm with 20 pF, VIN from 1 kOhm with
+       10 pF, CLK through the kit's sg13g2_inv_2; inter-block wire estimates in
+       cells/pufcyc_core.spice; the drawn blocks bring their own from extraction.
+     - Every converter bench and settle. Settle at ss_cold on the schematic went from 75.2 to
+       97.1 ns with them (doc/failures.md F23); 76.8 ns extracted.
+   * - V5
+     - Hold latches near mid-rail in sleep; operating points only by the transient fallback or
+       failing (alternations at QH/QL, NaN at ss, -40 C).
+     - high
+     - EN input in each hold latch sets Q = 0 in sleep; clkgen latches transparent in sleep;
+       every bench starts in sleep; rshunt = 1e12 for the nodes that float in sleep at -40 C
+       (doc/failures.md F21, F22).
+     - No "gmin stepping failed" in any run of the closing sign-off run (its run.log files).
+   * - V6a
+     - The first residue ends about 5 mV low at OUT (offset -1 LSB).
+     - low
+     - None: the charge that the top and reset switches leave is signal-independent, so it is
+       an offset, which the specification reports and does not bind (settle end values
+       0.8935 / 0.3016 / 0.5956 V for 0.9 / 0.3 / 0.6 V at ss_cold, doc/settling_vs_cc.csv run). A dummy switch would need a
+       complementary phase net for each top.
+     - offset row (dc_sweep.offset_lsb, reported).
+   * - V6b
+     - The op-amp's own ready time after EN not printed.
+     - low
+     - opamp_ac prints opamp_ready_ns.
+     - opamp_wake (at most 450 ns).
+   * - V6c
+     - The references' load is not stated.
+     - low
+     - To be stated in the datasheet: the ladder's 6.1 uA, up to 0.36 pC a clock with about
+       190 uA peaks (review figures); the benches drive them through 200 Ohm and 20 pF.
+     - Open: pending datasheet.
+   * - X1
+     - Corner crossings not run.
+     - medium
+     - scripts/crossings.py (``make crossings``): opamp_ac, cmp, ladder, phases, switches and
+       settle at ff 1.14 V 105 C, ff 1.32 V -40 C, ss with bcs passives, ff with wcs.
+     - doc/corner_crossings.md: every row met. The fast-cold case is kept as rows
+       (settling_fast_cold, cmp_*_fast_cold).
+   * - X2
+     - No fixed-seed mismatch.
+     - high
+     - cmp_offset and caps_ratio benches with samples = 30; ``make mismatch_dc`` for the whole
+       converter (doc/mismatch_dc.md).
+     - cmp_offset_window (every sample within 40 mV), cmp_offset_sigma_high/low (10 mV),
+       caps_ratio_window (0.39 %). Not met: caps_ratio_sigma, 0.134 % against the 0.1 % budget
+       (pending, with its figure).
+   * - X3
+     - The residue amplifier and the capacitor array not drawn.
+     - high
+     - layout/pufcyc_opamp.tcl (input pair common centroid with dummies, mirrors interdigitated
+       between dummies), layout/pufcyc_caps.tcl (4 x 4 common centroid in a dummy ring, each
+       bottom on its own track); their configurations run drc, lvs, pex and a row each.
+     - signoff/pufcyc_opamp.toml (opamp_drawn_gain), signoff/pufcyc_caps.toml (caps_ratio_a,
+       caps_ratio_b); ``layout_rules`` (LU.b on every part of N+, space beside wide lines) on
+       both GDS; planted layout fault caps_wire_beside_plate (fails caps_wide_space).
 
-Rule: op-amp headroom is budgeted at 1.14 V and 105 C too; opamp_ac, settle and dc_sweep also run
-on the ss and ff models at 1.14 V and 105 C, held to the same limits (rows opamp_gain_low_hot,
-settling_low_hot and dc_linearity_low_hot of the project's configuration).
+V3, the compensation sweep (doc/settling_vs_cc.csv, worst of the three steps, extracted):
 
-C3. Comparator reset kick-back at the sampling instant
-------------------------------------------------------
-The comparators fire at CLK falling, so a plain comparator clock resets them at CLK rising, the
-edge at which the sampling set's tops open; its path is shorter than the tops' path, so the reset
-kicks the sampled node just before the sampling instant, by an amount that depends on the signal.
+=========  ======  =======  ======  ===========
+Cc w = l   tt      ss_cold  ff_hot  ff, -40 C
+=========  ======  =======  ======  ===========
+15 um      60.6    70.9     55.8    53.2
+18 um      72.4    85.3     64.8    63.7
+19.5 um    76.4    86.5     68.9    68.4
+21 um      57.0    76.8     71.2    71.3
+24 um      89.1    117.2    67.7    66.9
+27 um      123.6   158.4    96.4    95.7
+=========  ======  =======  ======  ===========
 
-Rule: the comparator reset is part of the clock generator's ordered chain: the comparator clock
-returns to reset only after the sampling set's tops are open, at every corner. The phases bench
-counts a reset before the tops open as an order violation.
-
-C4. The settling row must be taken on the extracted layout
-----------------------------------------------------------
-The specification binds 100 ns settling on the extracted layout at every corner, but the settle
-bench holds the hand-written schematic cells; wiring capacitance on INN, OUT and the first-stage
-output can slow the extracted circuit past a schematic that passes.
-
-Rule: settle.t_settle_ns is taken with the extracted op-amp and capacitor array at all three
-corners; the settling row stays on the pending list until those netlists exist. opamp_ac stays on
-the schematic, as its row says.
+At 15 um the worst corner settles faster (70.9 ns) but every corner rings after slewing, with a
+first overshoot of 8.6-12 %, and passes only by ringing down inside the band; from 18 um the
+first overshoot falls below 1 % and from 21 um below 0.34 %. 21 um is the fastest point of the
+worst corner among the well-damped ones; the optimum is not flat: 14 % less Cc costs 11 % at
+ss_cold (the overshoot crosses the 1 mV band), 14 % more costs 53 %. M8 at 2.5 um (Rz up)
+gives 128.6 ns at ss_cold, at 6 um 94.4 ns; Cc 18 um with M8 at 3 um damps the smaller Cc
+(first overshoot at most 0.81 %) and gives 77.9 ns at ss_cold, 64.8-71.5 ns elsewhere, close to
+the chosen point but not faster at the worst corner. The measured loop (phase margin 88-90 deg, unity gain
+16.3-16.4 MHz at tt, opamp_ac on the extracted op-amp) is more damped than the plan's Q = 0.55, 74 deg, 25 MHz.

@@ -64,8 +64,9 @@ def main():
     lines += ["", "signoff printed:", "", "```", proc.stdout.strip()[-3000:], "```"]
     with open(os.path.join(ROOT, "doc", "mismatch_dc.md"), "w") as fh:
         fh.write("\n".join(lines) + "\n")
-    print("wrote doc/mismatch_dc.md (%d samples read)" % len(rows))
-    return 0 if len(rows) == args.n else 1
+    samples = [name for name, _ in rows if "_sample_" in name]
+    print("wrote doc/mismatch_dc.md (the nominal run and %d samples read)" % len(samples))
+    return 0 if len(samples) == args.n else 1
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # Pufcyc set-up: the Debian packages the build uses, and a Python environment with the project's
 # imports (requirements.txt) in build/venv. Works with an empty HOME. The EDA tools (ngspice 45
-# with d_cosim and vlnggen, Verilator, signoff) are the machine's own: their absence is an error.
+# with d_cosim and vlnggen, Verilator, Magic, signoff) are the machine's own: their absence is an error.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
@@ -18,7 +18,7 @@ if [ "${#need[@]}" -gt 0 ]; then
   apt-get update -qq
   DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "${pkgs[@]}"
 fi
-for tool in ngspice verilator signoff; do
+for tool in ngspice verilator magic signoff; do
   command -v "$tool" >/dev/null 2>&1 || { echo "setup: $tool is not on PATH"; exit 1; }
 done
 

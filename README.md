@@ -23,7 +23,7 @@ the system supplies the references VR0 = 0.3 V, VR1 = 0.6 V, VR2 = 0.9 V and a 4
 One step is `OUT = 2 V_s - VR(D)` with D = +1 above VTH, -1 below VTL, else 0; two flip-around
 capacitor sets (Cs = Cf) amplify in turn. The digits merge as `code = clamp((S + 512) >> 2, 0,
 255)`, registered with valid at the end of clock 8. Ports, phases and the switch decode are in
-`docs/interfaces.md`.
+`doc/interfaces.md`, with the timing window of the sequencer's outputs.
 
 ## Results
 
@@ -75,8 +75,9 @@ Both set up what they need first (`scripts/setup.sh`: Debian packages, and a Pyt
 with requirements.txt in build/venv) and build the sequencer library (`make`).
 
 Tools it needs, from the machine: ngspice 45 (with d_cosim and its `vlnggen` script), Verilator 5,
-GNU make, g++, Python 3.11, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's
-sign-off tool. Only a run that ends **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all
+Magic (the layouts), GNU make, g++, Python 3.11, the IHP SG13G2 kit under `$PDK_ROOT`, and
+`signoff`, the project's sign-off tool (which brings KLayout's DRC and netgen's LVS); the Python
+environment gets numpy, matplotlib, pytest and KLayout's module from requirements.txt. Only a run that ends **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all
 that failed is on the pending list, `signoff/pending`, which CI prints.
 
 ## Layout of the project
@@ -88,5 +89,7 @@ that failed is on the pending list, `signoff/pending`, which CI prints.
 | `benches/` | ngspice decks, one a bench, and their post scripts; `benches/lib/` the converter with its sequencer |
 | `pufcyc/` | measurement code: raw-file reader, settling finder, frame decoding |
 | `tests/` | pytest cases of the measurement code |
-| `signoff/` | configuration (`pufcyc.toml`), the locked limits copy, the pending list, planted faults |
-| `docs/` | interfaces, design failures, the review table; `doc/` the second design review |
+| `layout/` | Magic Tcl scripts of the drawn blocks (residue amplifier, capacitor array); `make layout` writes build/gds/ |
+| `scripts/` | set-up, bench times, the layout rule measure, and the longer runs outside CI (`make cc_sweep`, `make crossings`, `make mismatch_dc`) |
+| `signoff/` | configurations (`pufcyc.toml`; `pufcyc_opamp.toml` and `pufcyc_caps.toml` for the drawn blocks), the locked limits copy, the pending list, planted faults |
+| `doc/` | interfaces, design failures, the review table, the records of the longer runs, plots (`doc/img/`) |

@@ -93,3 +93,75 @@ Each entry: what failed, where it was seen, its cause, and the fix.
 - Cause: the default charge and current tolerances with a metastable latch node.
 - Fix: abstol = 1e-10, chgtol = 1e-15 in benches/cmp.sp; checked on the bench and on its faulted
   copy at tt, ss_cold and ff_hot (hold_errors 0 and 1332).
+
+## F18. Hold race between the sequencer and clkgen (second review, case 1)
+- Seen: phases bench with the controls 0.05-0.25 ns after the CLK edge: 9 order violations and a
+  gap of -2.63 ns (amplify and sample switches on together) at ss_cold, -1.84 ns at tt.
+- Cause: clkgen's control latches were opaque only from about 0.2-0.3 ns after CLK rose; a
+  flop's output (0.13-0.39 ns) moved inside that window. d_cosim's default 1 ns hid it.
+- Fix: SMP, AMPA, AMPB, RST and CMPEN change at CLK falling (rtl/pufcyc_seq.sv); clkgen latches
+  them only while BO is high, with a weak keeper each; the digits stay at CLK rising (they gate
+  only switches that are still off). The phases bench sweeps the delay 0.05-1.5 ns (no violation
+  at ss_cold and ff_hot); the converter benches give the controls 0.26 ns.
+
+## F19. CIN floated at every edge (second review, case 2)
+- Seen: in the converter at ss_cold, CIN ran to -0.26 V and 1.2 V at the edges and dumped up to
+  0.6 V of difference onto OUT when MOU closed.
+- Cause: the mux switches were in group O, so both were open through each chain, while the
+  comparators' reset kicked CIN.
+- Fix: the mux is outside the chain: MIN = S & EN, MOU = !MIN, so CIN stays on OUT through
+  clocks 1-8, moves only at the SMP edges after the tops open, and rests on OUT in sleep. Phases
+  bench: longest float 0.024 ns (ss_cold), overlap 0.30 ns.
+
+## F20. Upper comparator decided during its own kick-back (second review, case 2)
+- Seen: cmpn decided "below" with CIN up to 31 mV above VTH at ss_cold in the converter; the new
+  in-circuit cmp bench (real mux, the op-amp's output impedance) gave 32 mV at ss_cold.
+- Cause: the input pair's gate charge dropped across the 1 um mux (about 16 kOhm near VTH) and
+  the op-amp's 2 kOhm while cmpn integrated.
+- Fix: 3 um mux TGs (4.6 kOhm worst), cmpn pair 1.5 um with a 0.5/3 tail, cmpp pair 1 um:
+  4.1 mV at ss_cold, at most 4.2 mV of kick-back on OUT. A 200 fF cap on CIN did as well on the
+  threshold but its load on OUT took the up step at ss_cold from 74 to 97 ns; it was dropped.
+
+## F21. Hold latches undefined in sleep (second review, case 5)
+- Seen: QL 0.63 V at tt, QH and QL 0.65 and 0.70 V at ff in sleep; in the isolated cells at
+  ss_cold with EN low, cmpn's latch settled at Q = 1, QB = 0.14 V against a weak pull-up.
+- Cause: in reset SA = SB are the latch's hold state, so with no decision yet it is bistable.
+- Fix: an EN input in the NAND (cmpn) and NOR (cmpp) that sets QB (so Q = 0) while EN is low,
+  its NMOS in series so nothing fights it. Every bench starts in sleep (settle and the cmp
+  benches now too).
+
+## F22. Operating point failed at ss_cold with NaN everywhere
+- Seen: settle and phases at ss_cold: gmin and source stepping failed, NaN on every node; the
+  transient fallback rescued most runs.
+- Cause: nodes held only by femtoamperes of leakage at -40 C in sleep: the Cc node NC (M8 off),
+  the ladder's VR2 end behind its open switch and their rppd thermal nodes, the capacitor plates.
+  A 1 TOhm resistor on each, one node at a time, showed it; without them the matrix broke down.
+- Fix: `rshunt = 1e12` in the configuration's spice options (1 pA/V a node, under 0.5 nA in all
+  against the 484 nA of power-down at ff_hot). Every bench's operating point now converges
+  without the transient fallback (checked at ss_cold on settle, phases; tt on convert, cmp,
+  opamp_ac; ff_hot on powerdown).
+
+## F23. Settling lost margin to real sources and wire loads (second review, case 4)
+- Seen: settle at ss_cold, schematic, 75.2 ns before, 97.1 ns with the reference and input
+  source impedances, the kit inverter's clock and the inter-block wire estimates.
+- Cause: the first overshoot of the up step crossed the 1 mV band (0.24 %).
+- Fix: none in the schematic; the extracted op-amp (shared diffusions: less junction capacitance
+  than the schematic's defaults) settles in 76.8 ns at ss_cold with the extracted array.
+
+## F24. Drawn op-amp lost 5 dB of gain with narrow fingers
+- Cause: the kit's model gives a narrower finger less output resistance; 5-6 um fingers in
+  place of the schematic's devices took tt from 70.8 to 65.6 dB.
+- Fix: every finger as wide as the schematic's device (M1/M2 split in two for the common
+  centroid, 0.1 dB).
+
+## F25. Capacitor array: top coupled to the other set's bottoms; unequal bottom loads
+- Seen: A_TOP coupled 0.99 fF to B_CS + B_CF, which follow OUT while B samples (end values
+  moved by -2.2 and +3.1 mV on settle at tt); bottoms to VSS 12.7 against 6.3 fF in a set.
+- Fix: rows 3.4 um apart with a VSS TopMetal1 line between them (0.34 fF, at most 1.3 mV); a VSS
+  shield in the middle channel and filled dummy columns (the pair within 1.4-1.7 %).
+
+## F26. The replica's saturation margin could not be read on the extracted op-amp
+- Cause: the extracted netlist renumbers its devices, so opamp_ac's @n...[vdss] probes failed.
+- Fix: the margin is taken by node voltages: with 0.1 V less supply (op-amp and bias together)
+  V_GS8 moves by at most 5 mV while M10 stays saturated (1.3-3.4 mV at tt and ss_cold; 6-44 mV
+  at 0.2 V less, where the margin is gone). The reported Rz x gm6 figure went with the probes.
