@@ -165,8 +165,9 @@ working tree of issue 6 (2026-12-25, before the closing CI run), unless a record
      - medium
      - scripts/crossings.py (``make crossings``): opamp_ac, cmp, ladder, phases, switches and
        settle at ff 1.14 V 105 C, ff 1.32 V -40 C, ss with bcs passives, ff with wcs.
-     - doc/corner_crossings.md: every row met. The fast-cold case is kept as rows
-       (settling_fast_cold, cmp_*_fast_cold).
+     - doc/corner_crossings.md: every row met but one not measured: switch_leakage at ss with
+       bcs passives reads 0.004 nA, which signoff takes for a unit slip (the row binds at
+       ff_hot only). The fast-cold case is kept as rows (settling_fast_cold, cmp_*_fast_cold).
    * - X2
      - No fixed-seed mismatch.
      - high
