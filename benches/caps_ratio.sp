@@ -1,6 +1,8 @@
 caps_ratio: capacitor ratios of the two flip-around sets, one mismatch sample a run
-* pufcyc_caps alone: each bottom (A_CS, A_CF, B_CS, B_CF) driven by its own 1 V AC source,
-* both tops held at AC ground; at 1 MHz each source's current is j 2 pi f C of its capacitor.
+* pufcyc_caps alone: each bottom (A_CS, A_CF, B_CS, B_CF) driven in turn by 1 V AC, the
+* others and both tops held at AC ground; at 1 MHz the current into its own top is
+* j 2 pi f C of the capacitor as the summing node sees it: a bottom's wiring to VSS (11-14 fF
+* in the drawn array), which a switch drives, does not enter the gain of two and is left out.
 * signoff draws each cap_cmim unit's mismatch (1 % / sqrt(area in um2) a unit).
 *
 * Bound on Cs/Cf. About the mid level VR1, a step gives x' = (1 + r) x - r 0.3 V D with
@@ -18,20 +20,47 @@ caps_ratio: capacitor ratios of the two flip-around sets, one mismatch sample a 
 
 VTA  a_top 0 0
 VTB  b_top 0 0
-VACS a_cs 0 dc 0 ac 1
-VACF a_cf 0 dc 0 ac 1
-VBCS b_cs 0 dc 0 ac 1
-VBCF b_cf 0 dc 0 ac 1
+VACS a_cs 0 dc 0 ac 0
+VACF a_cf 0 dc 0 ac 0
+VBCS b_cs 0 dc 0 ac 0
+VBCF b_cf 0 dc 0 ac 0
 X1 a_top a_cs a_cf b_top b_cs b_cf 0 pufcyc_caps
 
 .control
 set num_threads=1
-ac lin 1 1meg 1meg
 let w = 2 * pi * 1e6
-let csa = abs(imag(i(vacs))) / w
-let cfa = abs(imag(i(vacf))) / w
-let csb = abs(imag(i(vbcs))) / w
-let cfb = abs(imag(i(vbcf))) / w
+alter vacf ac = 0
+alter vbcs ac = 0
+alter vbcf ac = 0
+alter vacs ac = 1
+ac lin 1 1meg 1meg
+let c = abs(imag(i(vta))) / w
+set csa = "$&c"
+alter vacs ac = 0
+alter vbcs ac = 0
+alter vbcf ac = 0
+alter vacf ac = 1
+ac lin 1 1meg 1meg
+let c = abs(imag(i(vta))) / w
+set cfa = "$&c"
+alter vacs ac = 0
+alter vacf ac = 0
+alter vbcf ac = 0
+alter vbcs ac = 1
+ac lin 1 1meg 1meg
+let c = abs(imag(i(vtb))) / w
+set csb = "$&c"
+alter vacs ac = 0
+alter vacf ac = 0
+alter vbcs ac = 0
+alter vbcf ac = 1
+ac lin 1 1meg 1meg
+let c = abs(imag(i(vtb))) / w
+set cfb = "$&c"
+let csa = $csa
+let cfa = $cfa
+let csb = $csb
+let cfb = $cfb
 let ra = (csa / cfa - 1) * 100
 let rb = (csb / cfb - 1) * 100
 let rerr = abs(ra)

@@ -165,3 +165,11 @@ Each entry: what failed, where it was seen, its cause, and the fix.
 - Fix: the margin is taken by node voltages: with 0.1 V less supply (op-amp and bias together)
   V_GS8 moves by at most 5 mV while M10 stays saturated (1.3-3.4 mV at tt and ss_cold; 6-44 mV
   at 0.2 V less, where the margin is gone). The reported Rz x gm6 figure went with the probes.
+
+## F27. Capacitor ratios read the bottoms' wiring on the extracted array
+- Seen: caps_ratio on the extracted array, set A sigma 0.107 % and worst 0.357 %, where the
+  array's own top-side ratio error is 0.009 %.
+- Cause: all four bottoms were driven at once and each source's current was read, so each
+  bottom's 11-14 fF to VSS, which a switch drives and the gain of two never sees, was counted.
+- Fix: each bottom driven in turn and the charge read at its set's top (worst 0.301 %; sigma
+  0.114 % and 0.142 %).
