@@ -10,6 +10,8 @@ cmp: Pufcyc comparators in circuit: threshold error through the mux, decision ti
 *   Zs = R0 + (R1 || L1) + (R2 || L2), on OUT with C = 0.81 pF (loop, load and Cf together);
 *   R0: 1/(loop gain) at low frequency; L1: the loop's rising output impedance; R2 || L2: the
 *   second stage's output with Cc shorted.
+* The extracted op-amp peaks higher, 2.38 kOhm at ss_cold: every R and L of the fit is scaled
+* by 1.12 (peak 2.40 kOhm, the same shape); row cmp_source_impedance keeps the op-amp under it.
 * Comparator clock: 4 MHz, evaluate (high) for 125 ns, as CCLK is in the converter; the first
 * evaluate edge at tc0 (5 ns in the search runs, 125 ns in the kick-back and hold runs).
 * Figures: thr_err_n_mv and thr_err_p_mv (trip level at OUT minus the ladder tap, worst of
@@ -36,12 +38,12 @@ VH   src s1 PWL(0 0 550n 0 552n -0.3 800n -0.3 802n 0.3 1050n 0.3 1052n 0
 + 1300n 0 1302n 0.15 1550n 0.15 1552n -0.15 1800n -0.15 1802n 0
 + 2050n 0 2052n -0.3 2300n -0.3 2302n 0.3 2550n 0.3 2552n 0.3
 + 2800n 0.3 2802n -0.15 3050n -0.15 3052n 0 3300n 0 3302n 0)
-* op-amp output impedance (ss_cold fit, see above)
-RZ0  src z1 35
-RZ1  z1 z2 1.2k
-LZ1  z1 z2 18u
-RZ2  z2 out 2.6k
-LZ2  z2 out 1.8u
+* op-amp output impedance (ss_cold fit scaled by 1.12, see above)
+RZ0  src z1 39
+RZ1  z1 z2 1.34k
+LZ1  z1 z2 20.2u
+RZ2  z2 out 2.91k
+LZ2  z2 out 2.02u
 * 0.81 pF less the switch cell's own junctions on OUT (about 0.02 pF)
 COUT out 0 0.79p
 

@@ -19,12 +19,12 @@ VR2  vr2 0 0.9
 VIN  vin 0 0.6
 VCLK clk 0 PULSE(0 {vdd} 5n 1n 1n 124n 250n)
 VS   src 0 0.6
-* op-amp output impedance (ss_cold fit, as in benches/cmp.sp)
-RZ0  src z1 35
-RZ1  z1 z2 1.2k
-LZ1  z1 z2 18u
-RZ2  z2 out 2.6k
-LZ2  z2 out 1.8u
+* op-amp output impedance (ss_cold fit scaled by 1.12, as in benches/cmp.sp)
+RZ0  src z1 39
+RZ1  z1 z2 1.34k
+LZ1  z1 z2 20.2u
+RZ2  z2 out 2.91k
+LZ2  z2 out 2.02u
 COUT out 0 0.79p
 XSW vdd 0 vin out vr0 cin vr0 vr1 vr2 vr0 vr1 vr1 vr0 vr1 vr1
 + 0 0 0 vdd 0 vdd 0 vdd 0 0 vdd vdd 0 0 0 vdd 0 vdd

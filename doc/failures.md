@@ -173,3 +173,9 @@ Each entry: what failed, where it was seen, its cause, and the fix.
   bottom's 11-14 fF to VSS, which a switch drives and the gain of two never sees, was counted.
 - Fix: each bottom driven in turn and the charge read at its set's top (worst 0.301 %; sigma
   0.114 % and 0.142 %).
+
+## F28. The cmp benches' source fell short of the extracted op-amp
+- Seen: row cmp_source_impedance missed at ss_cold on the extracted op-amp: 2379 Ohm against
+  the 2300 Ohm guard of the schematic fit (2.14 kOhm peak).
+- Fix: every R and L of the fit scaled by 1.12 (a 2.40 kOhm peak, the same shape) in cmp and
+  cmp_offset, and the guard set to that peak; cmpn's threshold at ss_cold stays 4.1 mV.
