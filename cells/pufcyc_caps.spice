@@ -1,24 +1,12 @@
-* Pufcyc capacitor array: two flip-around sets, Cs = Cf = 200 fF each (cap_cmim).
-* Each capacitor is four 50 fF units drawn as separate instances, so that the kit's
-* per-device mismatch acts on every unit (sigma of one unit 1 %/sqrt(32.7 um2) = 0.17 %;
-* a capacitor 0.087 %; the ratio Cs/Cf 0.12 %).
-* PLUS (the MIM top plate) is the sampling top of each set (A_TOP, B_TOP); MINUS
-* (the Metal5 bottom plate, which carries the larger parasitic to substrate) is the driven
-* bottom (A_CS, A_CF, B_CS, B_CF).
-*
-* Floor plan (for the drawn array): a 4 x 4 common-centroid core in a ring of dummies,
-* 6 x 6 units. a = A_CS, b = A_CF, c = B_CS, d = B_CF, x = dummy:
-*     x x x x x x
-*     x a b c d x
-*     x c d a b x
-*     x b a d c x
-*     x d c b a x
-*     x x x x x x
-* Every capacitor has one unit in each row and each column of the core, and its four
-* units share the array's centroid. The 20 dummies have both plates on VSS.
-*
-* Unit: w = l = 5.72 um: 1.5 fF/um2 x 32.7 um2 + 40 aF/um x 22.9 um = 50.0 fF.
+* Pufcyc capacitor array
 .subckt pufcyc_caps A_TOP A_CS A_CF B_TOP B_CS B_CF VSS
+* Cs = Cf = 200 fF a set, four 50 fF units each, drawn as separate instances so that the kit's
+* mismatch acts on every unit (one unit 1 %/sqrt(32.7 um2) = 0.17 %, a capacitor 0.087 %,
+* Cs/Cf 0.12 %). Unit 5.72 x 5.72 um: 1.5 fF/um2 x 32.7 um2 + 40 aF/um x 22.9 um = 50.0 fF.
+* PLUS (MIM top plate) on the tops; MINUS (Metal5, the larger parasitic to substrate) on the
+* driven bottoms.
+* 4 x 4 common-centroid core, a = A_CS, b = A_CF, c = B_CS, d = B_CF: each capacitor has one
+* unit in each row and column, and its centroid is the array's
 * core row 1: a b c d
 XC11 A_TOP A_CS cap_cmim w=5.72u l=5.72u
 XC12 A_TOP A_CF cap_cmim w=5.72u l=5.72u
@@ -39,7 +27,8 @@ XC41 B_TOP B_CF cap_cmim w=5.72u l=5.72u
 XC42 B_TOP B_CS cap_cmim w=5.72u l=5.72u
 XC43 A_TOP A_CF cap_cmim w=5.72u l=5.72u
 XC44 A_TOP A_CS cap_cmim w=5.72u l=5.72u
-* dummy ring (same unit, both plates on VSS): edge units etch like inner ones
+* ring of 20 dummies (6 x 6 in all; same unit, both plates on VSS): edge units etch like
+* inner ones
 XD01 VSS VSS cap_cmim w=5.72u l=5.72u
 XD02 VSS VSS cap_cmim w=5.72u l=5.72u
 XD03 VSS VSS cap_cmim w=5.72u l=5.72u

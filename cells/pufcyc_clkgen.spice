@@ -1,11 +1,4 @@
 * Pufcyc clock generator
-* Chain at each CLK rising edge: tops open (BT = CK & !D2), then group O (BO = D1 & !D2), then
-* the new state closes at D2; D1 and D2 are rppd / cap_cmim delays (gaps follow an RC, not gate
-* delays). The controls change at CLK falling and are latched only while BO is high; the digits
-* change after the edge while their DAC gates are still off. Timing window: doc/interfaces.md.
-* Sleep: logic on VDDG behind one header; every phase net is driven from VDD by a gate that EN
-* forces. A PMOS that alone holds a driver low in sleep leaks 8.2 nA/um at L = 0.13 um and
-* 0.74 nA/um at L = 0.5 um (ff_hot): the EN_B inputs are long, the rest minimum.
 .subckt pufcyc_clkgen VDD VSS CLK EN SMP AMPA AMPB RST DA0 DA1 DA2 DB0 DB1 DB2 CMPEN
 + TA0 TAI AIN AIN_B ACO ACO_B AFO AFO_B AR0 AR1 AR1_B AR2_B TB0 TBI BCO BCO_B BFO BFO_B
 + BR0 BR1 BR1_B BR2_B RS MIN MIN_B MOU MOU_B CCLK
@@ -27,7 +20,8 @@ XCKP1 CKB CLK VDDG VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XCKP2 CKB EN  VDDG VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XCKN1 CKB CLK CKN1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XCKN2 CKN1 EN VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1
-* --- delay 1: CKB through R1 (rppd, 18.5 kOhm) onto C1 (cap_cmim, 81 fF): D1 = CK delayed ---
+* --- delay 1: CKB through R1 (rppd, 18.5 kOhm) onto C1 (cap_cmim, 81 fF): D1 = CK delayed;
+* RC delays, so the chain's gaps follow an RC, not gate delays ---
 XR1   CKB C1 VSS rppd w=0.5u l=36u
 XC1   C1 VSS cap_cmim w=7.3u l=7.3u
 XD1P  D1 C1 VDDG VDD sg13_lv_pmos w=1u l=0.13u ng=1
@@ -57,12 +51,10 @@ XBOP1 BO WO  VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XBOP2 BO EN  VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XBON1 BO WO  BOM VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XBON2 BOM EN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-* --- latches: a transmission gate, open only while BO is high (NMOS gate BO, PMOS gate WO),
-* onto a node (the latched control), an inverter (its complement) and a weak keeper back onto
-* the node (0.15/1: the TG overdrives it about 20:1). The controls change at CLK falling and
-* stand still through the BO window of the next rising edge; the keeper holds the node through
-* the rest of the clock (by estimate, about 6 nA of TG leakage at ff_hot would move it 0.25 V in
-* 125 ns). BO is high in sleep, so the state is defined there ---
+* --- latches: TG open only while BO is high (NMOS gate BO, PMOS gate WO), an inverter, and
+* a weak keeper (0.15/1: the TG overdrives it about 20:1; it holds the node against about
+* 6 nA of TG leakage at ff_hot, 0.25 V in 125 ns by estimate). BO is high in sleep, so the
+* state is defined there ---
 XLSN  S   BO SMP  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XLSP  S   WO SMP  VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XSBP  SB  S  VDDG VDD sg13_lv_pmos w=1u l=0.13u ng=1
@@ -97,7 +89,8 @@ XLCKN LC CEB VSS  VSS sg13_lv_nmos w=0.15u l=1u ng=1
 * ================= drivers (ungated VDD, forced by EN) =================
 * Opening (an NMOS gate falling) is one 0.5-1 um NMOS, closing a PMOS stack; 10-90 % at
 * ss_cold: TAI opens in 0.13 ns, TA0 closes in 0.19 ns, CCLK falls in 0.34 ns.
-* --- tops: NOR(x, BT, EN_B), EN_B PMOS long (sleep leakage) ---
+* --- tops: NOR(x, BT, EN_B). EN_B PMOS long: a PMOS that alone holds a driver low in sleep
+* leaks 8.2 nA/um at L = 0.13 um, 0.74 nA/um at L = 0.5 um (ff_hot) ---
 * TA0 = !AMPA & !BT
 XTA0P1 TA0M1 BFO_B VDD   VDD sg13_lv_pmos w=2u l=0.5u ng=1
 XTA0P2 TA0M2 AA    TA0M1 VDD sg13_lv_pmos w=2u l=0.13u ng=1
@@ -157,7 +150,8 @@ XACON1 ACO_B AFO ACOM VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XACON2 ACOM  AAB VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XACOIP ACO ACO_B VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XACOIN ACO ACO_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-* DAC of set A from TAI (= AMPA & !BO): AR0 = TAI & DA0, AR1 = TAI & DA1, AR2_B = !(TAI & DA2)
+* DAC of set A from TAI (= AMPA & !BO): AR0 = TAI & DA0, AR1 = TAI & DA1, AR2_B = !(TAI & DA2);
+* the digits may change after the edge, while TAI is still off
 XA0P1 A0N TAI VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XA0P2 A0N DA0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XA0N1 A0N TAI A0M VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -191,10 +185,8 @@ XB2P1 BR2_B TBI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XB2P2 BR2_B DB2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XB2N1 BR2_B TBI B2M VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XB2N2 B2M   DB2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-* comparator mux, outside the chain: CIN is never left floating, not even in sleep.
-* MIN = S & EN (NOR with EN_B, long EN_B PMOS for sleep leakage), MOU = !MIN: in sleep CIN
-* rests on OUT, which the op-amp holds at VSS. S moves only inside the BO window, after the
-* tops are open; the two TGs overlap by about an inverter's delay (VIN to OUT through both)
+* comparator mux, outside the chain (CIN never floats, not even in sleep): MIN = S & EN
+* (NOR with EN_B, long EN_B PMOS for sleep leakage), MOU = !MIN
 XMINP1 MINM BFO_B VDD  VDD sg13_lv_pmos w=1u l=0.5u ng=1
 XMINP2 MIN  SB    MINM VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMINN1 MIN  BFO_B VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1

@@ -1,17 +1,12 @@
-* pufcyc_cmpn: NMOS-input StrongARM comparator with a NAND SR hold latch.
-* Used for the upper threshold: INP = CIN (0.3-0.9 V), INN = VTH (0.675 V).
-* CLK high: evaluate; CLK low: reset (XA, XB and the outputs SA, SB precharged
-* to VDD). Q = 1 when INP > INN. During reset SA = SB = 1, which is the NAND
-* latch's hold state, so Q and QB keep the last decision through reset (R8).
-* No static current: the tail is off while CLK is low (power-down holds CLK low). EN low
-* (sleep) sets Q = 0.
+* Pufcyc NMOS-input StrongARM comparator
 
 .subckt pufcyc_cmpn VDD VSS CLK INP INN Q QB EN
-* tail switch, weak on purpose (W/L = 0.5/3): a slow integration keeps the input-referred
-* effect of kick-back small when CIN is driven through the mux (trip shift at 2 kOhm: 38 mV
-* with 4/0.13, 12 mV with 4/2, 6 mV with 0.5/2, tt). Kick-back of cmpn alone on OUT at
-* 0.9 V, ff at 1.32 V, -40 C: 7.0 mV with 0.5/2 and the 2 um pair, 5.7 mV with 0.5/3 and
-* 1.5 um; 4.2 mV with cmpp's kick, which is of the other sign (cmp bench)
+* tail switch, off while CLK is low (no static current); weak on purpose (W/L = 0.5/3): a
+* slow integration keeps the input-referred effect of kick-back small when CIN is driven
+* through the mux (trip shift at 2 kOhm: 38 mV with 4/0.13, 12 mV with 4/2, 6 mV with
+* 0.5/2, tt). Kick-back of cmpn alone on OUT at 0.9 V, ff at 1.32 V, -40 C: 7.0 mV with
+* 0.5/2 and the 2 um pair, 5.7 mV with 0.5/3 and 1.5 um; 4.2 mV with cmpp's kick, which is
+* of the other sign (cmp bench)
 XMT  TL  CLK VSS VSS sg13_lv_nmos w=0.5u l=3u ng=1
 * input pair, drawn as two instances so each draws its own mismatch;
 * L = 0.5 um: lower threshold than minimum length at 0.675 V common mode (R4);
@@ -25,14 +20,14 @@ XM4  SB  SA  XB  VSS sg13_lv_nmos w=2u l=0.13u ng=1
 * cross-coupled PMOS of the regenerative latch
 XM5  SA  SB  VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XM6  SB  SA  VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-* precharge switches on outputs and inner nodes (no memory between decisions);
+* precharge to VDD while CLK is low, outputs and inner nodes (no memory between decisions);
 * weak (0.3/2) so the charge the input pair returns at reset is spread over
 * nanoseconds: reset kick-back on OUT fell from 8.6 to 3.4 mV at ss_cold
 XM7  SA  CLK VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1
 XM8  SB  CLK VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1
 XM9  XA  CLK VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1
 XM10 XB  CLK VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1
-* NAND SR latch: SA low (INP > INN) sets Q; SA = SB = 1 holds.
+* NAND SR latch: SA low (INP > INN) sets Q; SA = SB = 1 (reset) holds the decision (R8).
 * Small gates. The SA and SB devices sit at the VSS end of the NMOS stacks, so
 * in reset both see source = drain = VSS whatever the stored state: equal
 * loads on SA and SB, no memory of the last decision (with SA at the top

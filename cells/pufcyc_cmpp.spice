@@ -1,16 +1,11 @@
-* pufcyc_cmpp: PMOS-input StrongARM comparator with a NOR SR hold latch.
-* Used for the lower threshold: INP = CIN (0.3-0.9 V), INN = VTL (0.525 V).
-* CLK high: evaluate; CLK low: reset (XA, XB and the outputs SA, SB
-* discharged to VSS). Q = 1 when INP > INN. During reset SA = SB = 0, which
-* is the NOR latch's hold state, so Q and QB keep the last decision (R8).
-* CLKB is made inside the cell. No static current while CLK is low.
+* Pufcyc PMOS-input StrongARM comparator
 
 .subckt pufcyc_cmpp VDD VSS CLK INP INN Q QB EN
 * clock inverter for the tail and the reset switches
 XMI1 CLKB CLK VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMI2 CLKB CLK VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-* tail switch, on while CLKB is low (evaluate); weak on purpose (1/2) so the
-* slow integration keeps the input-referred effect of kick-back small
+* tail switch, on while CLKB is low (evaluate; off in reset: no static current); weak on
+* purpose (1/2) so the slow integration keeps the input-referred effect of kick-back small
 XMT  TL  CLKB VDD VDD sg13_lv_pmos w=1u l=2u ng=1
 * input pair, two instances for separate mismatch draws; L = 0.5 um; W = 1 um (WL
 * 0.5 um2): its gate charge, returned into CIN at reset, was the largest kick-back on OUT at

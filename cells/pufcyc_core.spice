@@ -1,13 +1,8 @@
-* Pufcyc analog core: the leaf cells wired (not a leaf; benches .include it, signoff supplies
-* the leaves). Ports: supplies, enable, clock, input, the three references, the sequencer's
-* controls in, the two comparator decisions out. Nets as in the architecture's signal path.
-*
-*  VIN -> switches -> caps (sets A, B) -> INN | opamp (INP = VR0) -> OUT -> switches/mux -> CIN
-*  CIN -> cmpn (vs VTH) -> QH ; CIN -> cmpp (vs VTL) -> QL ; ladder VR0..VR2 -> VTL, VTH
+* Pufcyc analog core
+* not a leaf: benches .include it, signoff supplies the leaves
 .subckt pufcyc_core VDD VSS EN CLK VIN VR0 VR1 VR2 SMP AMPA AMPB RST DA0 DA1 DA2 DB0 DB1 DB2
 + CMPEN QH QL
-* Zero-volt sources: each block's supply current, and the ladder's reference currents, for the
-* power-down share of each block (design review R6). They carry no voltage.
+* 0 V ammeters: each block's supply and the ladder's reference currents (power-down shares, R6)
 vi_bias VDD vdd_bias 0
 vi_amp  VDD vdd_amp 0
 vi_lad  VDD vdd_lad 0
@@ -25,8 +20,8 @@ xcaps A_TOP A_CS A_CF B_TOP B_CS B_CF VSS pufcyc_caps
 xsw   vdd_sw VSS VIN OUT INN CIN VR0 VR1 VR2 A_TOP A_CS A_CF B_TOP B_CS B_CF
 + TA0 TAI AIN AIN_B ACO ACO_B AFO AFO_B AR0 AR1 AR1_B AR2_B TB0 TBI BCO BCO_B BFO BFO_B
 + BR0 BR1 BR1_B BR2_B RS MIN MIN_B MOU MOU_B pufcyc_switches
-* Wiring between the blocks (estimates for a core about 150 um across; the drawn cells bring
-* their own wiring from extraction)
+* wiring between the blocks, estimated for a core about 150 um across (the drawn cells bring
+* their own from extraction)
 CW_INN  INN   VSS 8f
 CW_OUT  OUT   VSS 25f
 CW_AT   A_TOP VSS 5f

@@ -1,22 +1,19 @@
-* pufcyc_ladder: threshold ladder, eight equal rppd units from VR0 (0.3 V) to
-* VR2 (0.9 V), taps VTL at 3/8 (0.525 V) and VTH at 5/8 (0.675 V) (R1).
-* A PMOS series switch at the VR2 end opens the ladder while EN is low; the
-* ladder then rests at VR0 (no floating node, no reference current).
-* Budget: <= 20 uA from the references, taps within 1 mV, within 1 mV
-* 0.45 us after EN at ss_cold, <= 0.1 uA off at ff_hot.
+* Pufcyc threshold ladder
 
 .subckt pufcyc_ladder VR0 VR2 VTL VTH EN VDD VSS
 * EN inverter for the switch gate (ENB high = switch off); small, it only
 * drives the switch gate
 XMI1 ENB EN  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMI2 ENB EN  VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-* series switch at 0.9 V: PMOS (an NMOS has only 0.24 V of drive at ss_cold).
+* series switch at 0.9 V, open while EN is low (the ladder then rests at VR0: no floating
+* node, no reference current): PMOS (an NMOS has only 0.24 V of drive at ss_cold).
 * 40 um: about 105 Ohm at ss_cold (4.2 kOhm um), which moves VTH by
 * 6 uA x 105 Ohm x 5/8 = 0.4 mV. Off, its gate is at VDD above its source
 * at 0.9 V, so it leaks far less than at V_GS = 0.
 XMS  T8  ENB VR2 VDD sg13_lv_pmos w=40u l=0.13u ng=4
 * eight equal units, W = 2 um, L = 96 um: 12.5 kOhm each, 100 kOhm in all,
-* 6 uA from the references; tap source resistance 3/8 x 5/8 x 100 k = 23 kOhm
+* 6 uA from the references; taps VTL at 3/8 (0.525 V), VTH at 5/8 (0.675 V) (R1), source
+* resistance 3/8 x 5/8 x 100 k = 23 kOhm
 XR1  VR0 T1  VSS rppd w=2u l=96u
 XR2  T1  T2  VSS rppd w=2u l=96u
 XR3  T2  VTL VSS rppd w=2u l=96u

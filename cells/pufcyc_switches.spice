@@ -1,30 +1,24 @@
-* Pufcyc switches: every switch of the flip-around sets, the op-amp reset and the comparator
-* input mux (decode and phases: doc/interfaces.md). Gates come from pufcyc_clkgen; the
-* PMOS gate nets (_B) are active low.
-*
-* Sizing (design review R4), at ss, -40 C, 1.14 V, full gate drive (switches bench):
-* - Switches that only pass VR0 or INN (0.3 V) are NMOS at L = 0.13 um: at 0.3 V the short
-*   device is as good as a long one (1.0 kOhm at W = 2 um), and it leaks 3.7 nA/um in
-*   power-down at ff_hot against 25 nA/um at L = 0.5 um.
-* - Transmission gates: NMOS half at L = 0.5 um (the short NMOS is off above 0.55 V at
-*   ss_cold), PMOS half at L = 0.13 um (stronger at 0.65-0.9 V than L = 0.5 um; in
-*   power-down its gate is at VDD and no PMOS terminal rises above 0.9 V).
-*   The worst point of a TG is near 0.675 V, where both halves are weak.
-* - Power-down at ff_hot, OUT and INN at VSS, VIN at 0.9 V: 61 nA from VIN and the
-*   references (switches bench).
-* - Target Ron x load <= 2 ns over 0.3-0.9 V: 400 fF on the tops, 200 fF on a bottom.
-* Junctions: as = ad = W x 0.34 um, ps = pd = 2 (W + 0.34 um), one finger.
+* Pufcyc switches
 .subckt pufcyc_switches VDD VSS VIN OUT INN CIN VR0 VR1 VR2 A_TOP A_CS A_CF B_TOP B_CS B_CF
 + TA0 TAI AIN AIN_B ACO ACO_B AFO AFO_B AR0 AR1 AR1_B AR2_B TB0 TBI BCO BCO_B BFO BFO_B
 + BR0 BR1 BR1_B BR2_B RS MIN MIN_B MOU MOU_B
+* Ron at ss, -40 C, 1.14 V, full gate drive (switches bench, R4); target Ron x load <= 2 ns
+* (400 fF on a top, 200 fF on a bottom). Junctions: as = ad = W x 0.34 um,
+* ps = pd = 2 (W + 0.34 um), one finger. Sleep at ff_hot (OUT and INN at VSS, VIN at 0.9 V):
+* 61 nA from VIN and the references (switches bench).
 
 * ---- set A ----
 * top to VR0, the sampling switch (opens first): 400 fF top, 1.0 kOhm -> 0.4 ns; its charge
-* lands on a top held at VR0, so it is signal-independent (an offset)
+* lands on a top held at VR0, so it is signal-independent (an offset). Switches that pass only
+* VR0 or INN (0.3 V) are NMOS at L = 0.13 um: as good as a long one there, and 3.7 nA/um off
+* at ff_hot against 25 nA/um at L = 0.5 um
 XTA0  A_TOP TA0 VR0 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * top to INN, inside the amplify loop: 1.0 kOhm
 XTAI  A_TOP TAI INN VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* Cs and Cf bottoms to VIN (tracking): TG, worst 5.7 kOhm near 0.675 V -> 1.14 ns on 200 fF
+* Cs and Cf bottoms to VIN (tracking): TG, worst 5.7 kOhm near 0.675 V -> 1.14 ns on 200 fF.
+* TGs: NMOS at L = 0.5 um (the short one is off above 0.55 V at ss_cold), PMOS at L = 0.13 um
+* (stronger at 0.65-0.9 V; in sleep its gate is at VDD and no terminal rises above 0.9 V);
+* both halves are weak near 0.675 V
 XAINS A_CS AIN VIN VSS sg13_lv_nmos w=2.5u l=0.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 XAINSP A_CS AIN_B VIN VDD sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 XAINF A_CF AIN VIN VSS sg13_lv_nmos w=2.5u l=0.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u

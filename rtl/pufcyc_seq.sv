@@ -1,19 +1,4 @@
-// Pufcyc sequencer: wait after enable, sampling, eight residue steps, digit merge.
-//
-// Timing (one frame = 10 clocks of 250 ns): EN rises 20-200 ns before the CLK rising edge e0.
-// Clocks e0..e3 are the wait (two clocks, e0..e1, when FAST is high) with the analog blocks on,
-// set A tracking VIN and the op-amp in unity-gain reset. Then the frame runs, back to back:
-//   clock 0      set A samples VIN, op-amp reset, comparators decide D1 on VIN (CLK falling)
-//   clock 1,3,5,7 set A amplifies with its digit, set B samples OUT, comparators decide on OUT
-//   clock 2,4,6,8 set B amplifies with its digit, set A samples OUT
-//   clock 9      set A tracks VIN for the next frame, op-amp reset, comparators idle
-// The digit D_n (decided in clock n-1) is loaded into the register of the set that starts
-// amplifying at the edge that begins clock n, and held while the other set samples (one register
-// per set, design review R7). D9 is decided in clock 8 and merged directly, so that code and valid
-// are registered at the edge that ends clock 8 (design review R2):
-//   S = sum_k D_k 2^(9-k),  code = clamp((S + 512) >> 2, 0, 255).
-// valid is high for the one clock (clock 9) after each new code; code holds until the next one.
-// EN low is an asynchronous reset: every control low (all switches open, comparators in reset).
+// Pufcyc sequencer
 `timescale 1ns/1ps
 module pufcyc_seq (
   input  logic       clk,
@@ -48,7 +33,7 @@ module pufcyc_seq (
     d_hot = qh ? 3'b100 : (!ql ? 3'b001 : 3'b010);
   end
 
-  // Next state: which clock the coming edge starts.
+  // Next state: the clock that the coming edge starts (frame clocks 0-9, datasheet, timing)
   always_comb begin
     st_n = st;
     w_n  = w;
