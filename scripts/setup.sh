@@ -1,12 +1,12 @@
 #!/usr/bin/env bash
-# Pufcyc set-up: the Debian packages the build uses, and a Python environment with the project's
-# imports (requirements.txt) in build/venv. Works with an empty HOME. The EDA tools (ngspice 45
-# with d_cosim and vlnggen, Verilator, Magic, signoff) are the machine's own: their absence is an error.
+# Pufcyc set-up
+# Debian packages (Icarus Verilog too) and build/venv from requirements.txt; the other EDA
+# tools (ngspice 45 with d_cosim, Verilator, Magic, signoff) are the machine's own: missing is an error.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
 need=()
-for pkg in make g++ python3; do
+for pkg in make g++ python3 iverilog; do
   command -v "$pkg" >/dev/null 2>&1 || need+=("$pkg")
 done
 if [ "${#need[@]}" -gt 0 ]; then
