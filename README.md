@@ -27,42 +27,63 @@ capacitor sets (Cs = Cf) amplify in turn. The digits merge as `code = clamp((S +
 
 ## Results
 
-Figures from the sign-off run of `bash .ci/run` (which runs `signoff run signoff/pufcyc.toml`)
-on a clean clone of commit 8d92d12, 2026-12-25 (spec/table.md and spec/values.csv of that run);
-all on the schematic (no layout is drawn yet). Verdict SIGNOFF OPEN: what failed is on
-`signoff/pending`, and both planted faults were caught. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C), ff_hot (ff,
-1.32 V, 105 C), and ss/ff at 1.14 V, 105 C (second review, case 2).
+Figures from `bash .ci/run` on a clean clone of commit b55411b beside the project, 2026-12-25
+(`make test`: pytest 31 passed; `signoff run` of `signoff/pufcyc_opamp.toml` and
+`signoff/pufcyc_caps.toml`, both SIGNOFF PASS; then `signoff/pufcyc.toml`, SIGNOFF OPEN with
+all that failed on `signoff/pending`, and all four planted faults caught; spec/table.md and
+spec/values.csv of that run). Every bench simulates the extracted residue amplifier and
+capacitor array (Magic, C only); the other cells are their schematics, which is why signoff's
+table says "met on the schematic". Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, wcs
+passives), ff_hot (ff, 1.32 V, 105 C, bcs passives), and ss/ff at 1.14 V, 105 C and ff at
+1.32 V, -40 C where a row says so.
 
-| row (limit) | bench.figure | tt | ss_cold | ff_hot | ss, 1.14 V, 105 C | ff, 1.14 V, 105 C | status |
-|---|---|---|---|---|---|---|---|
-| settling (<= 100 ns) | settle.t_settle_ns, worst of 3 steps | 81.9 | 75.2 | 74.3 | 71.7 | 77.4 | met on the schematic; binds on the extracted layout (pending: layout) |
-| opamp_gain (>= 60 dB) | opamp_ac.dc_gain_db, least of OUT 0.3/0.6/0.9 V | 70.8 | 72.6 | 65.5 | 65.4 | 62.9 | met |
-| first_vs_tenth (<= 1 LSB) | wake.code_diff_lsb | 0 | 0 | 0 | - | - | met (codes 20 and 234 at 0.35 and 0.85 V, every corner) |
-| first_code_time (<= 3.5 us) | wake.first_code_us | 3.351 | 3.351 | 3.351 | - | - | met |
-| dc_linearity (<= 2 LSB) | dc_sweep.inl_lsb | 0.857 | 0.857 | 0.857 | 0 | 0 | met |
-| sndr (>= 45 dB) | model.sndr_db | - | - | - | - | - | not built (pending: model) |
-| supply_current (<= 0.36 mA, tt) | wake.idd_ma | 0.135 | - | - | - | - | met |
-| powerdown_current (<= 2 uA, ff_hot) | powerdown.ipd_ua (VDD, references, VIN at 0.9 V) | - | - | 0.420 | - | - | met |
-| model_agreement (<= 1 LSB) | model_dc.code_diff_lsb | - | - | - | - | - | not built (pending: model) |
-| sequencer_* | seq_sim, seq_reset, seq_flow | - | - | - | - | - | not built (pending: sequencer_benches, sequencer_flow) |
-| fast_wake_match (stretch, <= 1 LSB) | wake_fast.code_diff_lsb | 0 | 0 | 0 | - | - | met |
-| fast_wake_time (stretch, <= 3.0 us) | wake_fast.first_code_us | 2.851 | 2.851 | 2.851 | - | - | met |
-| offset (reported) | dc_sweep.offset_lsb | -1 | -1 | -1 | 0 | 0 | reported |
-| gain_error (reported) | dc_sweep.gain_error_lsb | 0 | 0 | 0 | -1 | -1 | reported |
+| row (limit) | bench.figure | tt | ss_cold | ff_hot | other | status |
+|---|---|---|---|---|---|---|
+| settling (<= 100 ns) | settle.t_settle_ns, worst of 3 steps | 57.0 | 76.8 | 71.2 | ss, ff at 1.14 V, 105 C: 75.1, 74.7; ff at -40 C: 71.3 | met, extracted op-amp and array |
+| opamp_gain (>= 60 dB) | opamp_ac.dc_gain_db, least of OUT 0.3/0.6/0.9 V | 70.7 | 72.5 | 65.4 | ss, ff at 1.14 V, 105 C: 65.3, 62.7 | met |
+| opamp_stability (>= 60 deg) | opamp_ac.pm_deg | 88.1 | 89.9 | 85.2 | - | met |
+| bias_startup (<= 1000 ns) | opamp_ac.bias_ready_ns | 114 | 141 | 96 | - | met |
+| first_vs_tenth (<= 1 LSB) | wake.code_diff_lsb | 0 | 0 | 0 | - | met (codes 20 and 234 at 0.35 and 0.85 V, every corner) |
+| first_code_time (<= 3.5 us) | wake.first_code_us | 3.350 | 3.351 | 3.350 | - | met |
+| dc_linearity (<= 2 LSB) | dc_sweep.inl_lsb | 0.714 | 0.714 | 0.571 | ss, ff at 1.14 V, 105 C: 0.571, 0.571 | met |
+| sndr (>= 45 dB) | model.sndr_db | - | - | - | - | not built (pending: model) |
+| supply_current (<= 0.36 mA, tt) | wake.idd_ma | 0.135 | - | - | - | met |
+| powerdown_current (<= 2 uA, ff_hot) | powerdown.ipd_ua | - | - | 0.484 | - | met |
+| model_agreement (<= 1 LSB) | model_dc.code_diff_lsb | - | - | - | - | not built (pending: model) |
+| sequencer_bench, sequencer_reset (0 failures) | seq_sim.failures, seq_reset.failures | 0, 0 | - | - | logic benches, no corner | met |
+| sequencer_setup_slack, _hold_slack, _drc | seq_flow | - | - | - | - | not built (pending: sequencer_flow) |
+| fast_wake_match (stretch, <= 1 LSB) | wake_fast.code_diff_lsb | 0 | 0 | 0 | - | met |
+| fast_wake_time (stretch, <= 3.0 us) | wake_fast.first_code_us | 2.850 | 2.851 | 2.850 | - | met |
+| offset (reported) | dc_sweep.offset_lsb | -1 | -1 | -1 | - | reported |
+| gain_error (reported) | dc_sweep.gain_error_lsb | 1 | 1 | 0 | - | reported |
+| opamp_area, caps_area (reported) | drawn bounding boxes | 3496 um2 | 4883 um2 | | | reported |
 
-The eight dc_sweep codes at tt, ss_cold and ff_hot alike: 7, 42, 76, 110, 144, 178, 212, 246 for
-0.32, 0.40, ... 0.88 V (ideal 8, 42, 76, 111, 145, 179, 213, 247). The same run met every row of
-the project's own: among them cmp_hold (0 hold errors), cmp_decision (worst 8.79 ns, ss_cold),
-cmp_kickback (worst 4.24 mV, tt), phase_gap (least 1.25 ns, ff_hot), phase_chain (worst 5.53 ns,
-ss_cold), opamp_replica_headroom (least 168 mV, ss_cold), ladder taps (worst 0.36 mV), and the
-second review's rows at 1.14 V, 105 C.
+The same run met every row of the project's own but two (doc/design_review.rst names the
+finding each covers): among them the comparators in circuit, through the real mux from the
+op-amp's output impedance (threshold error worst 4.1 mV at ss_cold, kick-back at most 4.0 mV,
+decision at most 10.1 ns, no hold error), every one of 30 mismatch samples within 16.7 mV of its
+tap (sigma 7.3 and 4.4 mV), the capacitor ratios of 30 samples within 0.301 % (0.39 % needed),
+the phase chain with the controls 0.05-1.5 ns late (no violation, least gap 1.25 ns, CIN never
+off its source for more than 0.024 ns), and LU.b and the wide-line spaces on both layouts. Not
+met, and pending with their figures: the capacitor-ratio sigma of set A and set B, 0.114 % and
+0.142 % against the plan's 0.1 %. The eight dc_sweep codes at tt: 7, 41, 75, 110, 144, 178,
+212, 247 for 0.32, 0.40, ... 0.88 V (ideal 8, 42, 76, 111, 145, 179, 213, 247).
+
+Longer runs outside CI, each recorded with its generator: the compensation sweep
+(doc/settling_vs_cc.csv, doc/img/settling_vs_cc.png), the corner crossings
+(doc/corner_crossings.md: every row met) and the whole converter with mismatch
+(doc/mismatch_dc.md: inl 0.571 LSB on four samples, offset -3 to 0 LSB).
 
 Time of each bench run in that run (design review R9; scripts/bench_times.py, wall time of
-single-threaded runs, eight at a time on eight cores), in minutes, all corners of each bench
-summed: wake 38.9, wake_fast 37.8, dc_sweep 25.2, settle 7.4, cmp 1.7, phases 0.9, powerdown 0.5,
-opamp_ac 0.2, switches 0.1, ladder 0.01, planted faults 2.6; total 115.4 of the 150 core-minute
-budget; CI took 18 minutes on eight cores. A whole-converter clock took about 3.5 s at ss_cold (`signoff sim signoff/pufcyc.toml convert
---corner ss_cold` alone: 65 s for 4.6 us).
+single-threaded runs, eight at a time on eight cores, with only file editing beside them), in
+minutes, all corners of each bench summed: wake 41.9, wake_fast
+40.6, dc_sweep 27.9, settle 9.6, cmp 4.6, cmp_offset 2.9, phases 3.3, powerdown 0.7, opamp_ac
+0.4, caps_ratio 0.07, cmp_zout, ladder, switches and the drawn blocks' own benches under 0.2
+together, planted faults 5.6 (the two that simulate); total 137.7, inside the 150 core-minute
+budget. The logic benches, the layout rules and the layout fault take seconds and are not in
+that sum. A whole-converter clock took 3.95 s (wake at tt: 14.4 min for 219 clocks), against
+the plan's 4 s. CI took 21.8 minutes on eight cores. The previous run, of 86f5f66 with three
+other simulation jobs beside it, took 184.6 core-minutes for the same benches.
 
 ## Use
 
