@@ -4,6 +4,7 @@
 # `make test` runs the tests that CI runs: pytest, then the whole sign-off run.
 # `make layout` runs the Magic Tcl scripts of layout/ and writes build/gds/NAME.gds.
 # `make cc_sweep`, `make crossings`, `make mismatch_dc`: longer runs outside CI, recorded in doc/.
+# `make datasheet RUN=... RUN_NAME=...`: the datasheet's curves and results table from a run.
 BUILD   := build/cosim
 VENV    := build/venv
 VIN     ?= 0.35
@@ -58,6 +59,13 @@ crossings: setup all layout
 mismatch_dc: setup all layout
 	$(RUNENV) python scripts/mismatch_dc.py -n 4 -j 2
 
+# Datasheet curves and results table from a sign-off run folder (default: the last `make test`).
+RUN      ?= build/signoff/pufcyc
+RUN_NAME ?= the sign-off run in $(RUN)
+datasheet: setup
+	$(RUNENV) python scripts/datasheet_plots.py $(RUN)
+	$(RUNENV) python scripts/results_table.py $(RUN) "$(RUN_NAME)"
+
 # vlnggen names its output after the first argument that ends in .v; the sources are .sv, so its
 # library has no stem (it writes '.so'), renamed here. It runs in its own folder (it refuses one
 # holding inputs.h).
@@ -76,4 +84,4 @@ lint:
 clean:
 	rm -rf $(BUILD)
 
-.PHONY: all setup example test lint clean layout cc_sweep crossings mismatch_dc
+.PHONY: all setup example test lint clean layout cc_sweep crossings mismatch_dc datasheet

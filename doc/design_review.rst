@@ -157,9 +157,11 @@ working tree of issue 6 (2026-12-25, before the closing CI run), unless a record
    * - V6c
      - The references' load is not stated.
      - low
-     - To be stated in the datasheet: the ladder's 6.1 uA, up to 0.36 pC a clock with about
-       190 uA peaks (review figures); the benches drive them through 200 Ohm and 20 pF.
-     - Open: pending datasheet.
+     - Stated in doc/datasheet.md ("What the references and the input need"): the ladder's
+       5.5-6.6 uA (ladder_current), up to 0.36 pC a clock with about 190 uA peaks (figures of
+       the review); the benches drive each reference through 200 Ohm and 20 pF.
+     - ladder_current on ``ladder``; every converter bench drives the references through
+       benches/lib/sources.spice.
    * - X1
      - Corner crossings not run.
      - medium

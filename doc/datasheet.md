@@ -70,7 +70,8 @@ VIN at 0.9 V (sleep with CLK stopped was not simulated).
 
 ## What the references and the input need
 
-- References: the ladder draws 6.1 uA from VR2 into VR0. Each clock the capacitor sets take up to
+- References: the ladder draws 5.5-6.6 uA from VR2 into VR0 over corners (row ladder_current of
+  the run named in [Results](#results)). Each clock the capacitor sets take up to
   0.36 pC from a reference, in peaks of about 190 uA (design review, V6c). Drive each from a
   buffer of at most 200 Ohm output impedance with 20 pF of decoupling at the pin: the benches
   do so, and 100-200 Ohm with 10-50 pF moved the residue by at most 1.2 mV.
