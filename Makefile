@@ -63,7 +63,7 @@ mismatch_dc: setup all layout
 RUN      ?= build/signoff/pufcyc
 RUN_NAME ?= the sign-off run in $(RUN)
 datasheet: setup
-	$(RUNENV) python scripts/datasheet_plots.py $(RUN)
+	$(RUNENV) python scripts/datasheet_plots.py $(RUN) --label "$(RUN_NAME)"
 	$(RUNENV) python scripts/results_table.py $(RUN) "$(RUN_NAME)"
 
 # vlnggen names its output after the first argument that ends in .v; the sources are .sv, so its

@@ -1,14 +1,12 @@
-caps_charge: Pufcyc capacitor array: Cs/Cf of each set, from the charge each bottom moves onto its top
-* Each top is held at 0 V by an ammeter; one bottom of each instance takes 1 V AC at 1 MHz, and
-* the other nodes sit at 0 V, so C = |I| / (2 pi f) is that bottom's whole coupling to its top
-* (the MIM units and any wiring between them), the part that sets the gain of two. A bottom's
-* load to VSS is left out: a switch drives it. The cell has no supply port: {vdd} is not used.
+Pufcyc capacitor array, charge per bottom
+* 1 V AC at 1 MHz on one bottom of each instance; the other nodes at 0 V
 VAC  vac 0 dc 0 ac 1
+* ammeters holding each top at 0 V
 VT1  t1 0 0
 VT2  t2 0 0
 VT3  t3 0 0
 VT4  t4 0 0
-* ports: A_TOP A_CS A_CF B_TOP B_CS B_CF VSS
+* ports: A_TOP A_CS A_CF B_TOP B_CS B_CF VSS (no supply port: {vdd} unused)
 X1 t1 vac 0   0  0   0   0 pufcyc_caps
 X2 t2 0   vac 0  0   0   0 pufcyc_caps
 X3 0  0   0   t3 vac 0   0 pufcyc_caps
@@ -16,6 +14,8 @@ X4 0  0   0   t4 0   vac 0 pufcyc_caps
 .control
 set num_threads=1
 ac lin 1 1e6 1e6
+* C = |I| / (2 pi f): the bottom's whole coupling to its top (MIM units and wiring between),
+* the part that sets the gain of two; its load to VSS is left out (a switch drives it)
 let k = 1e15 / (2 * pi * 1e6)
 let csa = mag(i(vt1)) * k
 let cfa = mag(i(vt2)) * k

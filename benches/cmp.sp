@@ -1,24 +1,6 @@
-cmp: Pufcyc comparators in circuit: threshold error through the mux, decision time, hold, kick-back
-* Both comparators (cmpn at VTH, cmpp at VTL) sit on CIN as in the core, CIN is driven from OUT
-* through the real mux (an instance of pufcyc_switches: MOU on, every other gate off), and the
-* thresholds come from the real ladder (pufcyc_ladder, EN high).
-* OUT is driven from VS and VH through the op-amp's closed-loop output impedance in the
-* flip-around stage (op-amp and bias cells, Cs = Cf = 200 fF, 0.45 pF load), fitted to the
-* .ac run of benches/cmp_zout.sp at ss_cold, OUT = 0.6 V (`signoff sim CONFIG cmp_zout
-* --corner ss_cold`), the corner of the highest impedance: peak 2.14 kOhm near 90 MHz (2.24 at
-* OUT = 0.3 V; tt 2.01, ff_hot 1.96 kOhm); within 3 % and 2 deg from 0.1 MHz to 2.5 GHz:
-*   Zs = R0 + (R1 || L1) + (R2 || L2), on OUT with C = 0.81 pF (loop, load and Cf together);
-*   R0: 1/(loop gain) at low frequency; L1: the loop's rising output impedance; R2 || L2: the
-*   second stage's output with Cc shorted.
-* The extracted op-amp peaks higher, 2.38 kOhm at ss_cold: every R and L of the fit is scaled
-* by 1.12 (peak 2.40 kOhm, the same shape); row cmp_source_impedance keeps the op-amp under it.
-* Comparator clock: 4 MHz, evaluate (high) for 125 ns, as CCLK is in the converter; the first
-* evaluate edge at tc0 (5 ns in the search runs, 125 ns in the kick-back and hold runs).
-* Figures: thr_err_n_mv and thr_err_p_mv (trip level at OUT minus the ladder tap, worst of
-* both directions, absolute), offset_mv and hysteresis_mv of each, t_decide_ns (worst, at
-* 0.1 mV beyond the trip level), hold_errors, wrong_decisions, kickback_mv (worst of the
-* evaluate and reset edges, OUT held at 0.3, 0.6 and 0.9 V).
+Pufcyc comparators in circuit
 
+* first evaluate edge tc0: 5 ns in the search runs, 125 ns in the kick-back and hold runs
 .param vpre=0.6 vtest=0.6 tc0=5n
 
 VSUP vdd 0 {vdd}
@@ -28,6 +10,7 @@ VR0  vr0 0 0.3
 VR1  vr1 0 0.6
 VR2  vr2 0 0.9
 VIN  vin 0 0.6
+* comparator clock as CCLK in the converter: 4 MHz, evaluate (high) 125 ns
 VCLK clk 0 PULSE(0 {vdd} {tc0} 1n 1n 124n 250n)
 
 * search levels: vpre for the first decision, vtest from 2 ns after its reset edge
@@ -38,21 +21,31 @@ VH   src s1 PWL(0 0 550n 0 552n -0.3 800n -0.3 802n 0.3 1050n 0.3 1052n 0
 + 1300n 0 1302n 0.15 1550n 0.15 1552n -0.15 1800n -0.15 1802n 0
 + 2050n 0 2052n -0.3 2300n -0.3 2302n 0.3 2550n 0.3 2552n 0.3
 + 2800n 0.3 2802n -0.15 3050n -0.15 3052n 0 3300n 0 3302n 0)
-* op-amp output impedance (ss_cold fit scaled by 1.12, see above)
+* OUT from VS and VH through the op-amp's closed-loop output impedance in the flip-around
+* stage: the benches/cmp_zout.sp fit at ss_cold, OUT = 0.6 V, the highest (peak 2.14 kOhm
+* near 90 MHz; 2.24 at 0.3 V; tt 2.01, ff_hot 1.96), within 3 % and 2 deg over 0.1 MHz to
+* 2.5 GHz; every R and L scaled by 1.12 for the extracted op-amp (2.38 kOhm at ss_cold):
+* peak 2.40 kOhm, row cmp_source_impedance keeps the op-amp under it
+* R0: 1/(loop gain) at low frequency
 RZ0  src z1 39
+* L1 (R1 across it): the loop's rising output impedance
 RZ1  z1 z2 1.34k
 LZ1  z1 z2 20.2u
+* R2 || L2: the second stage's output with Cc shorted
 RZ2  z2 out 2.91k
 LZ2  z2 out 2.02u
-* 0.81 pF less the switch cell's own junctions on OUT (about 0.02 pF)
+* C = 0.81 pF (loop, load and Cf) less the switch cell's own junctions on OUT (about 0.02 pF)
 COUT out 0 0.79p
 
-* mux and every other switch of the cell; cap nodes parked on VR0 (tops) and VR1 (bottoms)
+* CIN from OUT through the real mux (MOU on, every other gate off); cap nodes parked on VR0
+* (tops) and VR1 (bottoms)
 XSW vdd 0 vin out vr0 cin vr0 vr1 vr2 vr0 vr1 vr1 vr0 vr1 vr1
 + 0 0 0 vdd 0 vdd 0 vdd 0 0 vdd vdd 0 0 0 vdd 0 vdd
 + 0 0 vdd vdd 0 0 vdd vdd 0 pufcyc_switches
+* thresholds from the real ladder, EN high
 XL  vr0 vr2 vtl vth vdd vdd 0 pufcyc_ladder
 
+* both on CIN as in the core: cmpn at VTH, cmpp at VTL
 XN vdd 0 clk cin vth qn qbn en pufcyc_cmpn
 XP vdd 0 clk cin vtl qp qbp en pufcyc_cmpp
 * sequencer flip-flop inputs
@@ -170,6 +163,8 @@ foreach c 0 1
       set tap_dn = "$&tapd"
     end
   end
+  * mV at OUT against the tap: offset the mean of both directions, hysteresis their
+  * difference, thr_err the worse, absolute
   let eup = ($trip_up + $tap_up) * 1000
   let edn = ($trip_dn + $tap_dn) * 1000
   let ofs = (eup + edn) / 2
@@ -196,6 +191,7 @@ foreach c 0 1
     echo "thr_err_p_mv = $&terr"
   end
 end
+* the worst decision time of all searches
 echo "t_decide_ns = $worst_t"
 * ---- kick-back on OUT: OUT held at one level, evaluate edges at 125 and 375 ns, reset edges
 * at 250 and 500 ns; the deviation of OUT from the source after the first decision ----

@@ -1,14 +1,5 @@
-cmp_offset: in-circuit offset of each comparator, through the mux, one mismatch sample a run
-* The circuit of the cmp bench: both comparators on CIN, CIN from OUT through the real mux
-* (pufcyc_switches, MOU on, every other gate off), OUT from the op-amp's closed-loop output
-* impedance (the ss_cold fit of benches/cmp_zout.sp, see benches/cmp.sp), thresholds from the
-* real ladder. signoff draws the mismatch of every device of a sample.
-* Each run: the operating point at the test level with the comparators in reset, one
-* evaluate edge at 5 ns, Q read at 28 ns (decision <= 20 ns). A binary search over +-100 mV
-* of the nominal tap in 10 runs (0.2 mV) finds each comparator's trip level at OUT.
-* The previous decision's memory (hysteresis <= 0.8 mV on the cmp bench) is left out.
-* Figures: ofs_n_mv, ofs_p_mv (trip level at OUT minus the ladder tap, signed) and
-* trip_err_mv (the worst of both, absolute; 999 when a trip level is outside the search).
+Pufcyc comparator offset in circuit, one mismatch sample a run
+* the circuit of benches/cmp.sp; signoff draws the mismatch of every device of a sample
 
 VSUP vdd 0 {vdd}
 * EN from sleep (latches defined at the operating point), 3 ns before the first evaluate edge
@@ -17,7 +8,9 @@ VR0  vr0 0 0.3
 VR1  vr1 0 0.6
 VR2  vr2 0 0.9
 VIN  vin 0 0.6
+* one evaluate edge at 5 ns
 VCLK clk 0 PULSE(0 {vdd} 5n 1n 1n 124n 250n)
+* the test level at OUT (operating point with the comparators in reset)
 VS   src 0 0.6
 * op-amp output impedance (ss_cold fit scaled by 1.12, as in benches/cmp.sp)
 RZ0  src z1 39
@@ -26,9 +19,11 @@ LZ1  z1 z2 20.2u
 RZ2  z2 out 2.91k
 LZ2  z2 out 2.02u
 COUT out 0 0.79p
+* CIN from OUT through the real mux (MOU on, every other gate off)
 XSW vdd 0 vin out vr0 cin vr0 vr1 vr2 vr0 vr1 vr1 vr0 vr1 vr1
 + 0 0 0 vdd 0 vdd 0 vdd 0 0 vdd vdd 0 0 0 vdd 0 vdd
 + 0 0 vdd vdd 0 0 vdd vdd 0 pufcyc_switches
+* thresholds from the real ladder, EN high
 XL  vr0 vr2 vtl vth vdd vdd 0 pufcyc_ladder
 XN vdd 0 clk cin vth qn qbn en pufcyc_cmpn
 XP vdd 0 clk cin vtl qp qbp en pufcyc_cmpp
@@ -49,6 +44,8 @@ foreach c 0 1
   else
     set vref = 0.525
   end
+  * binary search over +-100 mV of the nominal tap, 10 runs (0.2 mV); the previous
+  * decision's memory (hysteresis <= 0.8 mV on the cmp bench) is left out
   set lo = -0.1
   set hi = 0.1
   repeat 10
@@ -57,6 +54,7 @@ foreach c 0 1
     alter vs dc = $&vt
     tran 1n 28n 0 0.5n
     let half = v(vdd)[0] / 2
+    * Q read at 28 ns (decision <= 20 ns)
     if $c = 0
       meas tran qf find v(qn) at=28n
       meas tran vtap find v(vth) at=4n
@@ -71,6 +69,7 @@ foreach c 0 1
     end
   end
   let trip = ($lo + $hi) / 2
+  * ofs: trip level at OUT less the ladder tap, signed; 999 when outside the search
   let ofs = ($vref + trip - vtap) * 1000
   let aofs = abs(ofs)
   if abs(trip) > 99m
@@ -87,6 +86,7 @@ foreach c 0 1
   end
   set worst = "$&w"
 end
+* the worse of both, absolute
 echo "trip_err_mv = $worst"
 .endc
 .end

@@ -1,23 +1,20 @@
-cmp_zout: closed-loop output impedance of the residue amplifier in the flip-around stage
-* pufcyc_opamp with pufcyc_bias, amplifying: Cf = 200 fF from OUT to INN, Cs = 200 fF from INN
-* to its DAC level (AC ground), the other set sampling OUT (400 fF to its tops at VR0) and
-* comparators and wiring (50 fF): the cmp benches' source is fitted to this impedance.
-* An ideal DC loop (EDC, LFB, open above 1 kHz) holds OUT at VR0 + VOFF.
-* A 1 A AC current into OUT: v(out) is the node's impedance, op-amp and load together.
-* Figures, the largest of OUT = 0.3, 0.6, 0.9 V: zout_peak_ohm (the peak, near 90 MHz) and
-* zout_1mhz_ohm. The fit that the cmp benches use (benches/cmp.sp) was taken at ss_cold, where
-* both are highest: 2144 and 133 Ohm at OUT = 0.6 V; tt 2010 and 108, ff_hot 1964 and 101.
+Pufcyc op-amp output impedance, flip-around stage
 VDD vdd 0 {vdd}
 VEN en 0 {vdd}
 VR0 vr0 0 0.3
+* op-amp with its bias, amplifying
 XB vdd 0 en vbp vbn pufcyc_bias
 XA vdd 0 en vbp vr0 inn out pufcyc_opamp
+* Cf from OUT to INN, Cs from INN to its DAC level (AC ground)
 CF out inn 200f
 CS inn vr0 200f
+* the other set sampling OUT (400 fF, tops at VR0), comparators and wiring (50 fF)
 CL out vr0 450f
+* ideal DC loop, open above 1 kHz: OUT at VR0 + VOFF
 EDC fbx 0 out 0 1
 VOFF fbx fbdc dc 0.3
 LFB fbdc inn 1e9
+* 1 A AC into OUT: v(out) is the node's impedance, op-amp and load together
 IZ 0 out dc 0 ac 1
 .option method=gear reltol=1e-4
 .control
@@ -42,6 +39,9 @@ foreach vt 0.3 0.6 0.9
   end
   set z1m_w = "$&w"
 end
+* the largest of OUT = 0.3, 0.6, 0.9 V: the peak (near 90 MHz) and at 1 MHz; highest at
+* ss_cold, where the cmp benches' fit was taken: 2144 and 133 Ohm at OUT = 0.6 V (tt 2010 and
+* 108, ff_hot 1964 and 101)
 echo "zout_peak_ohm = $zpk_w"
 echo "zout_1mhz_ohm = $z1m_w"
 .endc

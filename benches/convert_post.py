@@ -1,4 +1,4 @@
-"""The README's example: the code of one conversion, and the ideal code of its input."""
+"""Figures of the convert bench (the README's example)."""
 import os
 import sys
 

@@ -1,11 +1,4 @@
-Pufcyc dc_sweep: eight DC inputs 0.32 to 0.88 V, one conversion each, back to back
-* EN rises at 1.15 us, 100 ns before the edge e0 = 1.25 us; after the four-clock wait the frames
-* run back to back. Frame k samples VIN when set A's tops open (start of its clock 1, at
-* 2.5 + 2.5 (k - 1) us); VIN moves to the next input 50 ns later, so it has nine clocks to
-* settle before its own sampling instant. The code of frame k is registered with valid at
-* 4.5 + 2.5 (k - 1) us. benches/dc_sweep_post.py reads the codes from the raw file and prints
-* inl_lsb (against the straight line through the end codes), offset_lsb and gain_error_lsb
-* (against the ideal codes 8 and 247 at 0.32 and 0.88 V), and the eight codes.
+Pufcyc dc_sweep: eight DC inputs, one conversion each
 .include ../cells/pufcyc_core.spice
 .include lib/sources.spice
 .include lib/converter.spice
@@ -17,8 +10,12 @@ vr2  vr2i 0 0.9
 xref vr0i vr1i vr2i vr0 vr1 vr2 0 pufcyc_refs
 vclk cki 0 pulse({vdd} 0 0.25u 0.5n 0.5n 124.5n 250n)
 xck  cki clk vddc 0 pufcyc_ckdrv
+* EN 100 ns before the edge e0 = 1.25 us; after the four-clock wait the frames run back to back
 ven  en 0 pwl(0 0 1.15u 0 1.1505u {vdd})
 vfst fast 0 0
+* 0.32 to 0.88 V in 80 mV steps. Frame k samples when set A's tops open (start of its clock 1,
+* 2.5 + 2.5 (k - 1) us); VIN moves 50 ns later, nine clocks before the next sample; code k
+* with valid at 4.5 + 2.5 (k - 1) us
 vin  vins 0 pwl(0 0.32 2.55u 0.32 2.555u 0.40 5.05u 0.40 5.055u 0.48 7.55u 0.48 7.555u 0.56 10.05u 0.56 10.055u 0.64 12.55u 0.64 12.555u 0.72 15.05u 0.72 15.055u 0.80 17.55u 0.80 17.555u 0.88)
 xvs  vins vin 0 pufcyc_vsrc
 xadc vdd 0 en clk fast vin vr0 vr1 vr2 c7 c6 c5 c4 c3 c2 c1 c0 valid qh ql pufcyc_adc
@@ -27,6 +24,7 @@ xadc vdd 0 en clk fast vin vr0 vr1 vr2 c7 c6 c5 c4 c3 c2 c1 c0 valid qh ql pufcy
 set num_threads=1
 save v(en) v(vin) v(valid) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 tran 1n 22.1u
+* codes read by benches/dc_sweep_post.py
 write dc_sweep.raw v(en) v(vin) v(valid) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 .endc
 .end

@@ -1,9 +1,4 @@
-"""Figures of the dc_sweep bench from the raw file of the deck's run.
-
-Inputs 0.32, 0.40, ... 0.88 V, one frame each. inl_lsb: largest |code - line| where the line runs
-through the two end codes; offset_lsb: first code less its ideal code; gain_error_lsb: the end
-codes' span less the ideal span (ideal codes from the 1.5-bit-per-step transfer, pufcyc.frames).
-"""
+"""Figures of the dc_sweep bench."""
 import os
 import sys
 
@@ -13,6 +8,7 @@ sys.path.insert(0, os.getcwd())
 from pufcyc.frames import codes_at_valid, ideal_code  # noqa: E402
 from pufcyc.rawfile import read_plot  # noqa: E402
 
+# inputs, one frame each
 VINS = np.round(0.32 + 0.08 * np.arange(8), 2)
 
 plot = read_plot(os.path.join(os.environ["SIGNOFF_DIR"], "dc_sweep.raw"))
@@ -21,7 +17,9 @@ tv, codes = codes_at_valid(plot, vdd / 2)
 if len(codes) < len(VINS):
     sys.exit(f"only {len(codes)} codes, {len(VINS)} needed")
 codes = codes[: len(VINS)]
+# ideal codes of the 1.5-bit-per-step transfer
 ideal = np.array([ideal_code(v) for v in VINS])
+# INL against the straight line through the two end codes
 line = codes[0] + (codes[-1] - codes[0]) * (VINS - VINS[0]) / (VINS[-1] - VINS[0])
 inl = np.abs(codes - line)
 for v, c, i in zip(VINS, codes, ideal):
@@ -30,4 +28,5 @@ for c in codes:
     print(f"code = {c}")
 print(f"inl_lsb = {inl.max():.3f}")
 print(f"offset_lsb = {codes[0] - ideal[0]}")
+# the end codes' span less the ideal span
 print(f"gain_error_lsb = {(codes[-1] - codes[0]) - (ideal[-1] - ideal[0])}")

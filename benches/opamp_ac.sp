@@ -1,16 +1,8 @@
-opamp_ac: residue amplifier with its bias: open-loop gain, loop gain of the flip-around stage, replica, currents
-* The op-amp's operating point is held by an ideal DC loop (EDC, LFB): OUT sits at
-* VOUT = 0.3 + the offset VOFF. For the DC gain, CAC ties INN to the AC source VAC
-* (1 Hz); for the loop gain, CAC is shrunk away and the flip-around load is broken
-* at OUT by Tian's probe (VI, II): Cf = Cs = 200 fF, the other set sampling OUT
-* (400 fF), comparator and wiring (50 fF): about 0.6 pF and beta about 0.44.
-* The transient takes EN low at 0.1 us and high at 1.1 us: power-down and
-* quiescent currents (VDD: op-amp, VDDB: bias), the bias wake-up time, VBP
-* within 0.6 mV of its final value (1 % of the mirrored current, gm/Id = 16), and the
-* op-amp's own ready time: OUT (held at 0.6 V by the 1 kOhm DC loop) within 1 mV of its
-* final value (R3).
+Pufcyc residue amplifier with its bias: gains, replica, currents
+* VDD: op-amp, VDDB: bias
 VDD vdd 0 {vdd}
 VDDB vddb 0 {vdd}
+* transient: EN low at 0.1 us, high at 1.1 us
 VEN en 0 pwl(0 {vdd} 100n {vdd} 101n 0 1.1u 0 1.101u {vdd})
 VR0 vr0 0 0.3
 XB vddb 0 en vbp vbn pufcyc_bias
@@ -18,10 +10,13 @@ XA vdd 0 en vbp vr0 inn out pufcyc_opamp
 * Tian's probe between the op-amp's output and its load
 VI outn out dc 0 ac 0
 II 0 outn dc 0 ac 0
+* the flip-around load: Cf = Cs = 200 fF, the other set sampling OUT (400 fF), comparator
+* and wiring (50 fF): about 0.6 pF, beta about 0.44
 CF outn inn 200f
 CS inn vr0 200f
 CL outn vr0 450f
-* ideal DC loop for the operating point (open above 1 kHz), and the 1 Hz drive
+* ideal DC loop for the operating point (open above 1 kHz, OUT at 0.3 + VOFF), and the 1 Hz
+* drive (CAC ties INN to VAC for the DC gain, shrunk away for the loop gain)
 EDC fbx 0 out 0 1
 VOFF fbx fbdc dc 0.3
 LFB fbdc inn 1e9
@@ -99,9 +94,11 @@ meas tran iq avg idd from=2.7u to=3u
 meas tran ipdb avg iddb from=0.9u to=1.1u
 meas tran iqb avg iddb from=2.7u to=3u
 meas tran vbpf avg v(vbp) from=2.7u to=3u
+* bias ready: VBP within 0.6 mV of its final value (1 % of the mirrored current, gm/Id = 16)
 let dv = abs(v(vbp) - vbpf)
 meas tran tready when dv=0.6m fall=last
 meas tran voutf avg v(out) from=2.7u to=3u
+* op-amp ready: OUT (held at 0.6 V by the 1 kOhm DC path) within 1 mV of its final value (R3)
 let dvo = abs(v(out) - voutf)
 meas tran toready when dvo=1m fall=last
 let ipdu = (ipd + ipdb)*1e6

@@ -1,23 +1,5 @@
 #!/usr/bin/env python3
-"""Pufcyc phases bench, post script: the ordered chain at every CLK rising edge (review R7).
-
-Reads phases_N.dat (one run of benches/phases.sp for each control delay, in $SIGNOFF_DIR) and
-prints the worst over all runs, one per line:
-  min_gap_ns        smallest gap over all edges of: last T opening -> first O opening, and
-                    last opening (T or O) -> first closing
-  max_gap_ns        largest of those gaps (the gaps must lie within 1-3 ns)
-  max_chain_ns      largest time from the CLK edge (50 %) to the last event of its chain
-  order_violations  edges where an O switch opens before the last T opening, a switch closes
-                    before the last opening, CCLK returns to reset before the last T opening,
-                    the mux moves before the last T opening, no top opens, or a phase net moves
-                    outside the chain window (a glitch)
-  mux_float_ns      longest time with both comparator-mux TGs off while EN is high (CIN floats)
-  mux_overlap_ns    longest time with both on (VIN shorted to OUT through the mux)
-  edges             how many rising edges were judged in all
-An event is a 50 % crossing: an NMOS gate opens falling through vdd/2 and closes rising; a
-PMOS gate (net ending in _B) the other way. BFO/BFO_B are on throughout (no chain).
-A missing or short file prints nothing and exits 1, so that the figures are missing.
-"""
+"""Figures of the phases bench: the clkgen's chain at every CLK rising edge (review R7)."""
 import glob
 import os
 import sys
@@ -38,7 +20,7 @@ T_NETS = ["ta0", "tb0"]
 O_NETS = ["tai", "ain", "ain_b", "aco", "aco_b", "afo", "afo_b", "ar0", "ar1", "ar1_b",
           "ar2_b", "tbi", "bco", "bco_b", "br0", "br1", "br1_b", "br2_b", "rs"]
 MUX_NETS = ["min", "min_b", "mou", "mou_b"]
-STATIC = ["bfo", "bfo_b"]
+STATIC = ["bfo", "bfo_b"]   # on throughout, no chain
 WINDOW = 20e-9          # a chain must end within this time of its edge
 STEP = 2e-12            # grid for the mux's on and off times
 
@@ -82,7 +64,8 @@ def judge(wave):
         print("phases.py: no CLK edge with EN high", file=sys.stderr)
         return None
 
-    # opening and closing times of every phase net
+    # opening and closing times of every phase net, at 50 %: an NMOS gate opens falling, a PMOS
+    # gate (net ending in _b) rising
     opens, closes = {}, {}
     for n in T_NETS + O_NETS + STATIC + MUX_NETS:
         up, down = crossings(t, wave[n], half)
@@ -108,16 +91,20 @@ def judge(wave):
             last_t = max(t_open)
             last_open = max(t_open + o_open)
             if o_open:
+                # last T opening -> first O opening
                 g1 = min(o_open) - last_t
                 min_gap = min(min_gap, g1)
                 max_gap = max(max_gap, g1)
                 bad |= g1 < 0
+            # last opening (T or O) -> first closing
             g2 = min(close) - last_open
             min_gap = min(min_gap, g2)
             max_gap = max(max_gap, g2)
             bad |= g2 < 0
+            # CCLK back to reset, or the mux moving, before the last T opening
             bad |= any(c < last_t for c in cclk)
             bad |= any(m < last_t for m in mux)
+            # CLK edge (50 %) to the last event of its chain
             max_chain = max(max_chain, max(t_open + o_open + close) - e)
         violations += bad
         if os.environ.get("PHASES_VERBOSE") and t_open and close:
@@ -139,6 +126,7 @@ def judge(wave):
     def on(nmos, pmos):
         return (np.interp(grid, t, wave[nmos]) > half) | (np.interp(grid, t, wave[pmos]) < half)
     on_in, on_out = on("min", "min_b"), on("mou", "mou_b")
+    # both mux TGs off while EN is high (CIN floats), or both on (VIN shorted to OUT)
     mux_float = longest_run(~on_in & ~on_out, STEP)
     mux_overlap = longest_run(on_in & on_out, STEP)
     return min_gap, max_gap, max_chain, violations, mux_float, mux_overlap, len(edges)
@@ -146,10 +134,12 @@ def judge(wave):
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
+    # one phases_N.dat for each control delay; the worst over all runs is printed
     paths = sorted(glob.glob(os.path.join(folder, "phases_*.dat")))
     if not paths:
         print("phases.py: no phases_*.dat in %s" % folder, file=sys.stderr)
         return 1
+    # a missing or short file prints no figure and exits 1
     runs = []
     for p in paths:
         wave = read(p)
@@ -161,6 +151,7 @@ def main():
     if min_gap == float("inf"):
         min_gap = 0.0
     print("min_gap_ns = %.4f" % (min_gap * 1e9))
+    # the gaps must lie within 1-3 ns
     print("max_gap_ns = %.4f" % (max(r[1] for r in runs) * 1e9))
     print("max_chain_ns = %.4f" % (max(r[2] for r in runs) * 1e9))
     print("order_violations = %d" % sum(r[3] for r in runs))

@@ -1,23 +1,20 @@
-Pufcyc phases: the clkgen's ordered chain at every CLK rising edge over a frame, for control delays 0.05-1.5 ns
-* pufcyc_clkgen drives the real gate loads: pufcyc_switches with its signal nodes at fixed
-* levels (VIN = OUT = INN = 0.6 V, references at their levels) and pufcyc_caps on the cap
-* nodes. CLK 4 MHz, rising edges at 25 ns + k x 250 ns (0.2 ns edges). EN low for edges 0-1
-* (sleep, CLK running), high from 425 ns, 100 ns before the first wait clock e0 (k = 2).
-* As the sequencer makes them: SMP, RST, AMPA, AMPB and CMPEN change at the CLK falling edge
-* before the clock they belong to (first with EN high: 650 ns), the digits at the rising edge
-* where their set starts amplifying, each td after its edge:
+Pufcyc phases: the clock generator's chain over a frame
+* td: the controls' delay after their edge, 0.05-1.5 ns (second review, hold race: a flop
+* gives 0.13-0.39 ns)
+.param td=0.05n
+vdd  vdd 0 {vdd}
+* 4 MHz, rising edges at 25 ns + k x 250 ns, 0.2 ns edges
+vclk clk 0 pulse(0 {vdd} 24.9n 0.2n 0.2n 124.8n 250n)
+* sleep for edges 0-1 (CLK running); high from 425 ns, 100 ns before the first wait clock
+* e0 (k = 2)
+ven  en  0 pwl(0 0 424.9n 0 425.1n {vdd})
+* controls as the sequencer makes them, each td after its edge: SMP, RST, AMPA, AMPB and CMPEN
+* at the CLK falling edge before their clock (first with EN high: 650 ns), the digits at the
+* rising edge where their set starts amplifying
 *   k = 3..5 wait: SMP RST       k = 6 clock 0: SMP RST CMPEN
 *   k = 7..14 clocks 1..8: AMPA (odd) / AMPB (even) with CMPEN; digits A +1, B 0, A -1,
 *             B +1, A 0, B -1, A +1, B 0 (every DAC switch of both sets is used)
 *   k = 15 clock 9: SMP RST      k = 16 clock 0 of the next frame
-* The frame runs once for each td (second review, hold race: a flop gives 0.13-0.39 ns);
-* phases_N.dat holds run N. benches/phases.py prints the worst figures over all runs.
-* idd_ua: VDD current over a whole frame converting (k = 6..16); idd_off_ua: sleep,
-* 100-400 ns, CLK running (clkgen and switch gates alone); both from the first run.
-.param td=0.05n
-vdd  vdd 0 {vdd}
-vclk clk 0 pulse(0 {vdd} 24.9n 0.2n 0.2n 124.8n 250n)
-ven  en  0 pwl(0 0 424.9n 0 425.1n {vdd})
 vsmp smp 0 pwl(0 0 {650n+td} 0 {650.2n+td} {vdd} {1650n+td} {vdd} {1650.2n+td} 0
 + {3650n+td} 0 {3650.2n+td} {vdd})
 vrst rst 0 pwl(0 0 {650n+td} 0 {650.2n+td} {vdd} {1650n+td} {vdd} {1650.2n+td} 0
@@ -40,13 +37,14 @@ vdb0 db0 0 pwl(0 0 {3025n+td} 0 {3025.2n+td} {vdd} {3525n+td} {vdd} {3525.2n+td}
 vdb1 db1 0 pwl(0 0 {2025n+td} 0 {2025.2n+td} {vdd} {2525n+td} {vdd} {2525.2n+td} 0
 + {3525n+td} 0 {3525.2n+td} {vdd})
 vdb2 db2 0 pwl(0 0 {2525n+td} 0 {2525.2n+td} {vdd} {3025n+td} {vdd} {3025.2n+td} 0)
-* signal levels of the switch loads
+* signal levels of the switch loads: VIN = OUT = INN = 0.6 V, references at their levels
 vsig sig 0 0.6
 vr0  vr0 0 0.3
 vr1  vr1 0 0.6
 vr2  vr2 0 0.9
 * the two comparators' clock inputs, about 40 fF
 ccclk cclk 0 40f
+* clkgen into the real gate loads: the switch cell and the capacitor array
 xclk vdd 0 clk en smp ampa ampb rst da0 da1 da2 db0 db1 db2 cmpen
 + ta0 tai ain ain_b aco aco_b afo afo_b ar0 ar1 ar1_b ar2_b tb0 tbi bco bco_b bfo bfo_b
 + br0 br1 br1_b br2_b rs min min_b mou mou_b cclk pufcyc_clkgen
@@ -66,10 +64,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set k = 0
+* the frame once for each td; run N to phases_N.dat, whose worst benches/phases.py prints
 foreach tdv 0.05n 0.25n 0.5n 1n 1.5n
   alterparam td = $tdv
   reset
   tran 1n 4100n 0 10n
+  * first run only. idd_ua: VDD over a whole frame converting (k = 6..16); idd_off_ua:
+  * sleep, 100-400 ns, CLK running (clkgen and switch gates alone)
   if $k = 0
     meas tran iddf avg i(vdd) from=1525n to=4025n
     meas tran iddo avg i(vdd) from=100n to=400n

@@ -1,8 +1,4 @@
-"""Figures of the powerdown bench from the raw file of the deck's run (averages over 4-5 us).
-
-ipd_ua: |I(VDD)| + |I(VR0)| + |I(VR1)| + |I(VR2)| + |I(VIN)|, each averaged, in uA.
-Each block's share: its own supply current; the ladder's also counts its reference currents.
-"""
+"""Figures of the powerdown bench."""
 import os
 import sys
 
@@ -10,7 +6,7 @@ sys.path.insert(0, os.getcwd())
 from pufcyc.frames import average  # noqa: E402
 from pufcyc.rawfile import read_plot  # noqa: E402
 
-T0, T1 = 4e-6, 5e-6
+T0, T1 = 4e-6, 5e-6  # averaging window, 2.85 us into sleep
 plot = read_plot(os.path.join(os.environ["SIGNOFF_DIR"], "powerdown.raw"))
 t = plot["time"]
 
@@ -26,6 +22,7 @@ parts = {
 }
 for name, value in parts.items():
     print(f"ipd_{name}_ua = {value:.4f}")
+# each block's own supply current; the ladder's counts its reference currents too
 blocks = {
     "bias": ua(f"i({core}vi_bias)"),
     "opamp": ua(f"i({core}vi_amp)"),
@@ -36,4 +33,5 @@ blocks = {
 }
 for name, value in blocks.items():
     print(f"ipd_{name}_ua = {value:.4f}")
+# |I(VDD)| + |I(VR0)| + |I(VR1)| + |I(VR2)| + |I(VIN)|, each averaged
 print(f"ipd_ua = {sum(parts.values()):.4f}")

@@ -1,9 +1,4 @@
-"""Figures of the settle bench from the raw file of the deck's run (pufcyc.settling).
-
-Each step is judged over its amplify clock, [edge, edge + 249 ns]: t_settle_ns from the CLK edge
-to OUT's last exit from 1 mV around its value at the end of that window, and the first overshoot
-past that value in % of the step. The end values are printed too, against the ideal.
-"""
+"""Figures of the settle bench."""
 import os
 import sys
 
@@ -17,8 +12,10 @@ plot = read_plot(os.path.join(os.environ["SIGNOFF_DIR"], "settle.raw"))
 t, out = plot["time"], plot["v(xcore.out)"]
 times, overs = [], []
 for name, t0, v0, ideal in STEPS:
-    t1 = t0 + 249e-9
+    t1 = t0 + 249e-9  # the amplify clock
+    # from the CLK edge to OUT's last exit from 1 mV around its value at t1
     ts = settling_time(t, out, t0, t1, 1e-3)
+    # past that value, in % of the step
     os_ = first_overshoot(t, out, t0, t1, v0)
     v_end = float(out[(t >= t0) & (t <= t1)][-1])
     print(f"step {name}: t_settle {ts * 1e9:.2f} ns, first overshoot {os_ * 100:.3f} %, "

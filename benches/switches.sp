@@ -1,18 +1,9 @@
-Pufcyc switches: on-resistance of every switch type over the levels it passes (review R4)
-* Five copies of pufcyc_switches, each with a set of switches closed. Every reference-side
-* port (VIN OUT INN VR0 VR1 VR2 CIN) sits at the test level VL, except the one fed by the
-* test current; each node under test (a cap node, INN or CIN) has only its switch under
-* test closed and takes 1 uA, so Ron = (V(node) - VL) / 1 uA. Open switches on that node see
-* only the few mV of that drop. Operating points, swept VL = 0.3 ... 0.9 V in 25 mV steps.
-* Levels judged: transmission gates (VIN, OUT, mux) at every VL; switches that only ever pass
-* VR0 or INN (tops, INN, DAC VR0, reset) at 0.3 V; the VR1 TG at 0.6 V; the VR2 PMOS at 0.9 V.
-* Loads (for ron_load_ns): a top or INN switch 400 fF (Cs + Cf); a bottom, DAC or OUT switch
-* 200 fF; the reset switch 400 fF (taken as large as a set, a bound); the comparator mux 50 fF
-* (two comparator input pairs, about 30 fF, and junctions).
+Pufcyc switches: on-resistance of every type (review R4)
 vdd  vdd 0 {vdd}
+* test level VL on every reference-side port (VIN OUT INN VR0 VR1 VR2 CIN) but the fed one
 vl   vl  0 0.3
 vr0  vr0 0 0.3
-* gate levels
+* five copies with a set of switches closed each; gate levels
 * ---- copy 1: TA0, AIN (A_CS, A_CF), TB0, BCO, BFO, RS (INN fed), MIN (CIN fed) ----
 X1 vdd 0 vl vl i1inn i1cin vl vl vl i1at i1acs i1acf i1bt i1bcs i1bcf
 + vdd 0 vdd 0 0 vdd 0 vdd 0 0 vdd vdd vdd 0 vdd 0 vdd 0 0 0 vdd vdd vdd vdd 0 0 vdd pufcyc_switches
@@ -28,7 +19,8 @@ X4 vdd 0 vl vl vl vl vl vl vl vl i4acs vl vl i4bcs vl
 * ---- copy 5: AR2 (A_CS) ----
 X5 vdd 0 vl vl vl vl vl vl vl vl i5acs vl vl vl vl
 + 0 0 0 vdd 0 vdd 0 vdd 0 0 vdd 0 0 0 0 vdd 0 vdd 0 0 vdd vdd 0 0 vdd 0 vdd pufcyc_switches
-* test currents, 1 uA into each node under test
+* test currents, 1 uA into each node under test (a cap node, INN or CIN), only its switch
+* under test closed: Ron = (V(node) - VL) / 1 uA; open switches on it see a few mV
 ia1 0 i1at 1u
 ib1 0 i1acs 1u
 ic1 0 i1acf 1u
@@ -61,7 +53,7 @@ X6 vdd 0 pin 0 0 p6cin pr0 pr1 pr2 p6at p6acs p6acf p6bt p6bcs p6bcf
 + 0 0 0 vdd 0 vdd 0 vdd 0 0 vdd vdd 0 0 0 vdd 0 vdd 0 0 vdd vdd 0 0 vdd vdd 0 pufcyc_switches
 .control
 set num_threads=1
-* worst Ron (kOhm) of each type, and the type's load (fF)
+* operating points, VL = 0.3 ... 0.9 V in 25 mV steps. Worst Ron (kOhm) of each type
 let tg_in = 0
 let tg_out = 0
 let tg_mux = 0
@@ -117,7 +109,8 @@ while vv < 0.9125
     let out9 = b
     let mux9 = c
   end
-  * single-level switches
+  * switches that pass one level only: VR0 or INN (tops, INN, DAC VR0, reset) at 0.3 V, the
+  * VR1 TG at 0.6 V, the VR2 PMOS at 0.9 V
   if abs(vv - 0.3) < 1m
     let n_top = max( (v(i1at)-v(vl)), (v(i1bt)-v(vl)) ) / 1u / 1k
     let n_inn = max( (v(i2at)-v(vl)), (v(i2bt)-v(vl)) ) / 1u / 1k
@@ -151,7 +144,10 @@ echo "ron_dac_vr1_kohm = $&tg_r1"
 echo "ron_dac_vr2_kohm = $&p_r2"
 echo "ron_reset_kohm = $&n_rs"
 let rmax = max( max( max(tg_in, tg_out), max(n_top, n_inn) ), max( max(n_r0, tg_r1), max(p_r2, n_rs) ) )
-* the mux is judged by its own, much smaller load: it enters ron_load_ns, not ron_max_kohm
+* ron_load_ns, Ron into its load: a bottom, DAC or OUT switch 200 fF; a top or INN switch 400 fF
+* (Cs + Cf), the reset switch 400 fF (as large as a set, a bound); the mux 50 fF (two comparator
+* input pairs, about 30 fF, and junctions), judged here by that much smaller load, not in
+* ron_max_kohm
 let t1 = max( max(tg_in, tg_out), max(n_r0, max(tg_r1, p_r2)) ) * 200f * 1k
 let t2 = max( max(n_top, n_inn), n_rs ) * 400f * 1k
 let t3 = tg_mux * 50f * 1k

@@ -1,4 +1,5 @@
-Pufcyc wake_fast: first conversion after enable against the tenth (two-clock wait)
+Pufcyc wake_fast, two-clock wait
+* first conversion after enable against the tenth (benches/lib/wake_body.spice)
 .param fastv={vdd}
 .include lib/wake_body.spice
 .end

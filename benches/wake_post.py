@@ -1,9 +1,4 @@
-"""Figures of the wake benches (wake, wake_fast) from the raw file of the deck's run.
-
-code_diff_lsb: |first code - tenth code| after each wake (0.35 V, then 0.85 V);
-first_code_us: EN's rise to valid's first rise, each wake; idd_ma: VDD current averaged over the
-fifth frame of the first wake (between the fifth and sixth rises of valid).
-"""
+"""Figures of the wake benches (wake, wake_fast)."""
 import os
 import sys
 
@@ -31,8 +26,11 @@ for k, (t0, tvk, ck) in enumerate(wakes):
     print(f"code_first = {ck[0]}")
     print(f"code_tenth = {ck[9]}")
 for k, (t0, tvk, ck) in enumerate(wakes):
+    # each wake: 0.35 V, then 0.85 V
     print(f"code_diff_lsb = {abs(int(ck[0]) - int(ck[9]))}")
 for k, (t0, tvk, ck) in enumerate(wakes):
+    # EN's rise to valid's first rise
     print(f"first_code_us = {(tvk[0] - t0) * 1e6:.4f}")
+# the first wake's fifth frame, between the fifth and sixth rises of valid
 t0, tvk, ck = wakes[0]
 print(f"idd_ma = {abs(average(t, plot['i(vdd)'], tvk[4], tvk[5])) * 1e3:.4f}")

@@ -1,15 +1,4 @@
-# Pufcyc capacitor array layout (Magic, IHP SG13G2)
-# 4 x 4 common-centroid core of cells/pufcyc_caps.spice in a ring of 20 dummies (6 x 6),
-# single cap_cmim units from the kit's generator (its array ties every bottom together).
-# Bottoms (Metal5) run on their own in channels to four Metal4 buses below the array; the
-# tops (TopMetal1) of a set are joined on TopMetal2. Writes $::env(GDS_OUT).
-#
-#   row 0  x x x x x x        columns 0..5, row 0 north; a = A_CS, b = A_CF,
-#   row 1  x a b c d x        c = B_CS, d = B_CF, x = dummy (both plates VSS)
-#   row 2  x c d a b x
-#   row 3  x b a d c x        channels (between columns): 0|1 four tracks (column 1),
-#   row 4  x d c b a x        1|2 and 3|4 narrow (top-plate pairs), 2|3 eight tracks
-#   row 5  x x x x x x        (columns 2 and 3) and a VSS shield, 4|5 four tracks (column 4)
+# Pufcyc capacitor array layout (Magic)
 
 load pufcyc_caps -force
 drc off
@@ -38,6 +27,8 @@ set ts  0.8           ;# track space, beside plates too (0.24 needed, Mn.e); at 
 set tp  [expr {$tw + $ts}]
 set w4  [expr {$ts + 4 * $tp}]   ;# channel of four tracks
 set w8  [expr {$ts + 9 * $tp}]   ;# channel of eight tracks and a VSS shield
+# channels between columns: 0|1 four tracks (column 1), 1|2 and 3|4 narrow (top-plate pairs),
+# 2|3 eight tracks (columns 2 and 3) and a VSS shield, 4|5 four tracks (column 4)
 set xs [list 0]
 foreach gap [list $w4 0.6 $w8 0.6 $w4] {
     lappend xs [expr {[lindex $xs end] + $P + $gap}]
@@ -50,6 +41,14 @@ set W [expr {[ux 5] + $P}]
 set H [expr {[uy 0] + $P}]
 
 # ---- units (one at a time; names as in the schematic) ----
+# single cap_cmim units from the kit's generator (its array ties every bottom together): a
+# 4 x 4 common-centroid core in a ring of 20 dummies (both plates VSS)
+#   row 0  x x x x x x        columns 0..5, row 0 north; a = A_CS, b = A_CF,
+#   row 1  x a b c d x        c = B_CS, d = B_CF, x = dummy
+#   row 2  x c d a b x
+#   row 3  x b a d c x
+#   row 4  x d c b a x
+#   row 5  x x x x x x
 set core {{a b c d} {c d a b} {b a d c} {d c b a}}
 array set net {a A_CS b A_CF c B_CS d B_CF}
 array set top {a A b A c B d B}
@@ -66,7 +65,8 @@ for {set i 0} {$i < 6} {incr i} {
     }
 }
 
-# ---- bottoms: tab at the plate's middle, staircase track (row 1 outermost), bus ----
+# ---- bottoms (Metal5), each on its own: tab at the plate's middle, staircase track (row 1
+# outermost) in its channel, Metal4 bus below the array ----
 # bus y (Metal4, 0.4 wide, 1.1 apart) below the south dummies' ties; set A's at the two
 # ends, B's inside, so that Cs and Cf of a set see the same to VSS
 array set busn {A_CS 0 B_CS 1 B_CF 2 A_CF 3}
@@ -109,7 +109,8 @@ foreach n {A_CS A_CF B_CS B_CF} {
     rect m4 $xw [expr {$yb - 0.2}] [expr {$xmax + 0.1}] [expr {$yb + 0.2}]
 }
 
-# ---- tops: TopMetal1 pairs across the narrow channels, TopMetal2 straps and joiners ----
+# ---- tops: TopMetal1 pairs across the narrow channels, a set's joined by TopMetal2 straps
+# and joiners ----
 for {set i 1} {$i <= 4} {incr i} {
     foreach j {1 3} {
         rect m6 [expr {[ux $j] + $ins}] [expr {[uy $i] + $ins}] \

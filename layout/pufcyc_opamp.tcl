@@ -1,11 +1,4 @@
-# pufcyc_opamp layout: residue amplifier in Magic Tcl
-# Run by `make layout` in build/gds/pufcyc_opamp/ (writes $GDS_OUT).
-# Floor plan, bottom to top: NMOS gate channel; NMOS row (enable logic,
-# mirror, replica, second stage); S/D channel; PMOS current sources on VBP
-# (VDD well); gate channel; input pair (TAIL well) with Cc to its right.
-# Fingers are vertical. S/D strips run on Metal1 into the channel on one side
-# of their row, gates on Metal1 into the channel on the other side; each
-# channel half holds Metal2 tracks; Metal3 verticals join a net's tracks.
+# Pufcyc residue amplifier layout (Magic)
 
 set sq 0.005 ;# Magic internal unit, um
 set pitch 0.6 ;# track pitch (0.3 wide, 0.3 apart)
@@ -88,6 +81,11 @@ proc geom {type params} {
     return $GEOM($key)
 }
 
+# Floor plan, bottom to top: NMOS gate channel; NMOS row (enable logic, mirror, replica,
+# second stage); S/D channel; PMOS current sources on VBP (VDD well); gate channel; input pair
+# (TAIL well) with Cc to its right. Fingers vertical; S/D strips on Metal1 into the channel on
+# one side of their row, gates on Metal1 into the other; each channel half holds Metal2
+# tracks; Metal3 verticals join a net's tracks.
 # Connection points: CONN(subchannel,net) = list of x; STUB = M1 stubs to draw.
 # Sub-channels: ng (below NMOS), nsd, p1sd, p1g, p2sd, p2g (bottom to top);
 # "cap" (added below) stands for the plates' ends of NC and OUT.
@@ -434,5 +432,6 @@ foreach {pname sc} {VDD p1sd VSS nsd EN p1g VBP p1g INP p2g INN p2g OUT nsd} {
 select top cell
 puts "pufcyc_opamp.tcl: bbox [box values]"
 writeall force
+# GDS_OUT from `make layout`, run in build/gds/pufcyc_opamp/
 gds write $::env(GDS_OUT)
 quit -noprompt

@@ -1,1 +1,1 @@
-"""Pufcyc measurement code: ngspice raw files and the settling finder, used by the benches' post scripts."""
+"""Pufcyc measurement code for the benches' post scripts."""

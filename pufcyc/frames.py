@@ -1,8 +1,4 @@
-"""Codes and timing of the converter benches, from their raw files.
-
-The converter's code and valid reach the analog side through dac_bridges (0 or vdd); a code is
-read 30 ns after each rising edge of valid, where code and valid are registered together.
-"""
+"""Codes and timing of the converter benches, from their raw files."""
 from __future__ import annotations
 
 import numpy as np
@@ -32,7 +28,11 @@ def rising_edges(t: np.ndarray, v: np.ndarray, level: float) -> np.ndarray:
 
 
 def codes_at_valid(plot: Plot, level: float, delay: float = 30e-9) -> tuple[np.ndarray, np.ndarray]:
-    """(times of valid's rises, codes read delay after each)."""
+    """(times of valid's rises, codes read delay after each).
+
+    Code and valid are registered together and reach the analog side through dac_bridges (0 or
+    vdd); the code is read delay (30 ns) after valid rises.
+    """
     t = plot["time"]
     tv = rising_edges(t, plot["v(valid)"], level)
     codes = np.zeros(len(tv), dtype=int)

@@ -1,9 +1,9 @@
 """Reader of ngspice raw files (binary or ASCII), failing loudly on any file it cannot read whole.
 
-This is the project's own reader, on numpy only; no raw-file library was tried for it. It parses
-every plot in the file and checks each one against its header: the variable count, the point
-count, the number format and the byte length. A truncated file, a garbled header or a number that
-does not parse raises RawFileError; nothing is padded, skipped or guessed.
+The project's own, on numpy only: spicelib 1.6.4's RawRead, tried on the cases of
+tests/test_rawfile.py, raised on each (SpiceReadException, or a bare KeyError or ValueError for a
+garbled header line or number) but read a NaN in binary data and trailing garbage without a word,
+and it brings scipy, psutil and clipin: this reader stays.
 """
 from __future__ import annotations
 
@@ -48,6 +48,8 @@ def _read_line(buf: bytes, pos: int) -> tuple[str, int]:
 
 
 def _parse_plot(buf: bytes, pos: int) -> tuple[Plot, int]:
+    """One plot, checked against its header: variable count, point count, number format, byte
+    length. Nothing is padded, skipped or guessed."""
     head: dict[str, str] = {}
     while True:
         line, pos = _read_line(buf, pos)

@@ -1,10 +1,4 @@
-"""Settling time: when a waveform last leaves a band around its final value.
-
-t_settle = the last instant at which |v(t) - v_final| equals the tolerance, taken by linear
-interpolation between the samples around it, measured from the step's start t0. v_final is the
-value at the end of the window unless given. A waveform that is still outside the band at the end
-of the window has not settled: that raises, it is never reported as a number.
-"""
+"""Settling time: when a waveform last leaves a band around its final value."""
 from __future__ import annotations
 
 import numpy as np
@@ -16,7 +10,12 @@ class NotSettled(ValueError):
 
 def settling_time(t: np.ndarray, v: np.ndarray, t0: float, t1: float, tol: float,
                   v_final: float | None = None) -> float:
-    """Time from t0 until v stays within tol of v_final, over the window [t0, t1]."""
+    """Time from t0 until v stays within tol of v_final, over the window [t0, t1].
+
+    The last instant at which |v - v_final| equals tol, interpolated linearly; v_final is the
+    value at the window's end unless given. Still outside the band at the end raises NotSettled,
+    never a number.
+    """
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.shape != v.shape or t.ndim != 1:

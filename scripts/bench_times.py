@@ -1,15 +1,12 @@
-"""Time of each bench run of the last sign-off run (design review R9), from its run folder.
+"""Bench times of a sign-off run (design review R9), in minutes.
 
-Each run is one single-threaded ngspice (plus its post script): its time is taken from the
-folder's files, from run.log.cmd (written when the run starts) to the newest file (written when
-it ends). On a loaded machine this wall time is at least the run's core time. Prints one line a
-bench and corner, each bench's sum, and the total, in minutes, over every run folder named
-(build/signoff/pufcyc by default; the drawn blocks' configurations too, when given).
+Usage: python scripts/bench_times.py [RUN_FOLDER ...]   (default build/signoff/pufcyc)
 """
 import sys
 from collections import defaultdict
 from pathlib import Path
 
+# the run folders of the drawn blocks' configurations may be named too
 roots = [Path(a) for a in sys.argv[1:]] or [Path("build/signoff/pufcyc")]
 runs = []
 for root in roots:
@@ -21,6 +18,8 @@ for root in roots:
 per_bench = defaultdict(float)
 for root, cmd in runs:
     folder = cmd.parent
+    # one single-threaded ngspice and its post script: run.log.cmd (written at the start) to
+    # the newest file (at the end); on a loaded machine at least the run's core time
     end = max(p.stat().st_mtime for p in folder.iterdir() if p.is_file())
     minutes = (end - cmd.stat().st_mtime) / 60
     rel = Path(root.name) / folder.relative_to(root)

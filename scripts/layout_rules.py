@@ -1,23 +1,6 @@
 """Layout rule figures: LU.b as the specification reads it, and spaces beside wide lines.
 
-    python scripts/layout_rules.py GDS [--tag NAME] [--top CELL]
-
-Prints `NAME_figure = number` lines (KLayout's Python; layer numbers from the kit's
-klayout/tech/sg13g2.lyp, as in the DRC deck's layers_def):
-
-- LU.b: every point of N+ active in PWell (Activ not pSD, outside NWell and PWell:block)
-  lies within 20 um of a substrate tie (contacted p+ active in PWell). The kit's deck passes a
-  whole N+ polygon if any part of it is near a tie; this measures every part.
-  NAME_lub_um is the largest distance from any N+ point to the nearest tie, NAME_lub_errors the
-  count of N+ parts beyond 20 um. A cell with no such N+ prints 0 and a note saying so.
-- Spaces beside wide lines (Metal1 0.22 um beside a line wider than 0.3 um; Metal2-Metal5
-  0.24 um beside one wider than 0.39 um; Metal1-Metal5 0.6 um where width and run pass 10 um;
-  TopMetal2 5 um beside a line wider than 5 um; parallel run above 1, 10 and 50 um):
-  NAME_wide_space_<metal>_errors per metal, NAME_wide_space_errors in all, and the least
-  space found beside a wide line, NAME_wide_space_min_um (Metal1-Metal5) and
-  NAME_tm2_wide_space_min_um.
-
-Exits 2 on a missing or unreadable GDS, or one without a single top cell.
+    python scripts/layout_rules.py GDS [--tag NAME] [--top CELL]   (KLayout's Python)
 """
 import argparse
 import math
@@ -26,11 +9,12 @@ import sys
 
 import klayout.db as db
 
+# layers of the kit's klayout/tech/sg13g2.lyp, as in the DRC deck's layers_def
 ACTIV, CONT, PSD, NSD_BLOCK = (1, 0), (6, 0), (14, 0), (7, 21)
 NWELL, PWELL_BLOCK = (31, 0), (46, 21)
 METALS = {"m1": (8, 0), "m2": (10, 0), "m3": (30, 0), "m4": (50, 0), "m5": (67, 0),
           "tm2": (134, 0)}
-LUB_UM = 20.0
+LUB_UM = 20.0        # LU.b: N+ active in PWell within 20 um of a substrate tie
 # (metal, space, wider than, run above) in um
 WIDE_RULES = [("m1", 0.22, 0.3, 1.0)] + \
     [(m, 0.24, 0.39, 1.0) for m in ("m2", "m3", "m4", "m5")] + \
@@ -41,6 +25,7 @@ CIRCLE_POINTS = 128  # disc for the growth; inscribed, so a point is flagged up 
 
 
 def fail(msg):
+    """Exit 2: a missing or unreadable GDS, or one without a single top cell."""
     print(f"layout_rules: {msg}", file=sys.stderr)
     sys.exit(2)
 
@@ -86,12 +71,16 @@ def grown(ties, d_dbu):
 
 
 def lub(layout, top, tag, out):
+    """LU.b on every part of N+ (the kit's deck passes a whole N+ polygon if any part of it is near
+    a tie): NAME_lub_um, the largest distance from an N+ point to the nearest tie; NAME_lub_errors,
+    the N+ parts beyond 20 um. A cell with no such N+ prints 0 and a note."""
     dbu = layout.dbu
     activ = region(layout, top, ACTIV)
     psd = region(layout, top, PSD)
     nwell = region(layout, top, NWELL)
     pwell_block = region(layout, top, PWELL_BLOCK)
     outside = nwell + pwell_block
+    # N+: Activ not pSD, outside NWell and PWell:block; a tie: contacted p+ active in PWell
     nplus = (activ - (psd + region(layout, top, NSD_BLOCK))) - outside
     ptap = (activ & psd) - outside
     ties = ptap.interacting(region(layout, top, CONT)).merged()
@@ -136,6 +125,8 @@ def sep_pairs(met, wide, d_dbu, run_dbu):
 
 
 def wide_spaces(layout, top, tag, out):
+    """Errors per metal and in all, and the least space found beside a wide line (Metal1-Metal5,
+    and TopMetal2 apart)."""
     dbu = layout.dbu
     um = lambda x: round(x / dbu)
     mets = {m: region(layout, top, ln).merged() for m, ln in METALS.items()}

@@ -1,10 +1,9 @@
 #!/usr/bin/env bash
 # Pufcyc set-up
-# Debian packages (Icarus Verilog too) and build/venv from requirements.txt; the other EDA
-# tools (ngspice 45 with d_cosim, Verilator, Magic, signoff) are the machine's own: missing is an error.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
+# Debian packages, Icarus Verilog too
 need=()
 for pkg in make g++ python3 iverilog; do
   command -v "$pkg" >/dev/null 2>&1 || need+=("$pkg")
@@ -18,11 +17,13 @@ if [ "${#need[@]}" -gt 0 ]; then
   apt-get update -qq
   DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "${pkgs[@]}"
 fi
+# the machine's own EDA tools (ngspice 45 with d_cosim, Verilator, Magic, signoff): missing is an error
 for tool in ngspice verilator magic signoff; do
   command -v "$tool" >/dev/null 2>&1 || { echo "setup: $tool is not on PATH"; exit 1; }
 done
 
 export PIP_NO_CACHE_DIR=1 PIP_DISABLE_PIP_VERSION_CHECK=1
+# build/venv from requirements.txt
 if [ ! -x build/venv/bin/python ]; then
   python3 -m venv build/venv || {
     command -v apt-get >/dev/null 2>&1 && apt-get update -qq &&

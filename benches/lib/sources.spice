@@ -1,7 +1,7 @@
 * Pufcyc bench sources
-* What the system around the converter gives it, in place of ideal sources (second review,
-* case 4). Each deck keeps its ideal sources (their currents are the figures) and drives the
-* converter through these.
+* the system around the converter in place of ideal sources (second review, case 4); each
+* deck keeps its ideal sources (their currents are the figures) and drives the converter
+* through these
 
 * References: each from a buffer of 200 Ohm output impedance, with 20 pF of decoupling at the
 * converter's pin (100-200 Ohm and 10-50 pF moved the residue by at most 1.2 mV at the review)

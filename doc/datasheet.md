@@ -116,9 +116,11 @@ mismatch sample where the row has samples). 'not measured' means the run printed
 
 ## Curves
 
-- Transfer and INL of the eight DC inputs at each corner (dc_sweep, extracted op-amp and array):
+- Transfer and INL of the eight DC inputs at tt, ss_cold and ff_hot (dc_sweep; the run named in
+  [Results](#results), extracted op-amp and capacitor array):
   ![dc transfer](img/dc_transfer_vs_vin.png)
-- Settling of the gain-of-two steps against the 1 mV band (settle, extracted):
+- Settling of the three gain-of-two steps against the +-1 mV band and the 100 ns limit (settle;
+  the run named in [Results](#results), tt, ss_cold, ff_hot, extracted op-amp and capacitor array):
   ![settling](img/settle_step.png)
 - Settling time and first overshoot against Cc at each corner (`make cc_sweep`,
   doc/settling_vs_cc.csv): ![settling vs Cc](img/settling_vs_cc.png)
