@@ -106,6 +106,11 @@ working tree of issue 6 (2026-12-25, before the closing CI run), unless a record
        doc/interfaces.md. Converter benches give the controls 0.26 ns (d_cosim delay).
      - ``phases`` runs the frame with every control 0.05, 0.25, 0.5, 1.0 and 1.5 ns late
        (phase_order: 0 violations at ss_cold and ff_hot; min gap 2.18 and 1.25 ns).
+       ``seq_flow`` times the routed sequencer against that window (slow and fast Liberty
+       corners, 5 % derates, RC +-12 %): controls change 0.31-0.89 ns after CLK falling, digits
+       0.33-0.95 ns after CLK rising, inside the 0.05-1.5 ns that ``phases`` runs
+       (sequencer_setup_slack 0.350 ns, sequencer_hold_slack 0.125 ns; signoff sim of
+       seq_flow before the closing run).
    * - V2
      - cmpn decided "below" with CIN up to 31 mV above VTH at ss_cold (16.6 kOhm mux, bench
        assumed 2 kOhm); CIN floated at every edge (-0.26 V to 1.2 V).

@@ -2,7 +2,7 @@
 `timescale 1ns/1ps
 module pufcyc_seq (
   input  logic       clk,
-  input  logic       en,      // synchronous enable from the system, also the reset (low)
+  input  logic       en,      // synchronous to CLK; the registers' asynchronous reset (low)
   input  logic       fast,    // 1: two-clock wait (fast wake)
   input  logic       qh,      // upper comparator (VTH 0.675 V): input above VTH
   input  logic       ql,      // lower comparator (VTL 0.525 V): input above VTL

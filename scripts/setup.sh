@@ -18,9 +18,13 @@ if [ "${#need[@]}" -gt 0 ]; then
   DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "${pkgs[@]}"
 fi
 # the machine's own EDA tools (ngspice 45 with d_cosim, Verilator, Magic, signoff): missing is an error
-for tool in ngspice verilator magic signoff; do
+for tool in ngspice verilator magic signoff openroad yosys klayout; do
   command -v "$tool" >/dev/null 2>&1 || { echo "setup: $tool is not on PATH"; exit 1; }
 done
+# the OpenROAD flow (seq_flow) and KLayout's Python module
+flow_home=${FLOW_HOME:-/opt/orfs/flow}
+[ -f "$flow_home/Makefile" ] && [ -d "$flow_home/platforms/ihp-sg13g2" ] || { echo "setup: no OpenROAD flow at $flow_home"; exit 1; }
+"${PYTHON_EXE:-python3}" -c "import klayout.db" 2>/dev/null || { echo "setup: ${PYTHON_EXE:-python3} has no klayout module"; exit 1; }
 
 export PIP_NO_CACHE_DIR=1 PIP_DISABLE_PIP_VERSION_CHECK=1
 # build/venv from requirements.txt

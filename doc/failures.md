@@ -179,3 +179,10 @@ Each entry: what failed, where it was seen, its cause, and the fix.
   the 2300 Ohm guard of the schematic fit (2.14 kOhm peak).
 - Fix: every R and L of the fit scaled by 1.12 (a 2.40 kOhm peak, the same shape) in cmp and
   cmp_offset, and the guard set to that peak; cmpn's threshold at ss_cold stays 4.1 mV.
+
+## F29. Sequencer timing read without its port loads
+- Seen: trial STA sessions of seq_flow with define_scene: da[2] setup slack 0.398 ns at slow
+  against 0.350 ns; the port load was 3.3 fF, not the SDC's 10 fF plus wire.
+- Cause: OpenSTA's scenes drop the SDC's set_load; read_spef -name leaves a corner unannotated.
+- Fix: flow/seq/sta.tcl times with define_corners and read_spef -corner after the SDC, and
+  checks each SPEF by name first.
