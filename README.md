@@ -96,10 +96,13 @@ Both set up what they need first (`scripts/setup.sh`: Debian packages, and a Pyt
 with requirements.txt in build/venv) and build the sequencer library (`make`).
 
 Tools it needs, from the machine: ngspice 45 (with d_cosim and its `vlnggen` script), Verilator 5,
-Magic (the layouts), GNU make, g++, Python 3.11, the IHP SG13G2 kit under `$PDK_ROOT`, and
-`signoff`, the project's sign-off tool (which brings KLayout's DRC and netgen's LVS); the Python
-environment gets numpy, matplotlib, pytest and KLayout's module from requirements.txt. Only a run that ends **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all
-that failed is on the pending list, `signoff/pending`, which CI prints.
+Magic (the layouts), the OpenROAD flow scripts at `$FLOW_HOME` (default /opt/orfs/flow) with
+OpenROAD, Yosys and KLayout (the sequencer's flow), GNU make, g++, Python 3.11, the IHP SG13G2
+kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool (which brings KLayout's DRC
+and netgen's LVS); `scripts/setup.sh` installs Icarus Verilog from Debian if it is missing, and
+the Python environment gets requirements.txt. Only a run that ends **SIGNOFF PASS** is signed
+off; SIGNOFF OPEN means that all that failed is on the pending list, `signoff/pending`, which CI
+prints.
 
 ## Layout of the project
 
