@@ -3,7 +3,7 @@
 # `make example [VIN=0.35]` converts one input at the typical corner and prints the code.
 # `make test` runs the tests that CI runs: pytest, then the whole sign-off run.
 # `make layout` runs the Magic Tcl scripts of layout/ and writes build/gds/NAME.gds.
-# `make cc_sweep`, `make crossings`, `make mismatch_dc`: longer runs outside CI, recorded in doc/.
+# `make cc_sweep`, `make crossings`, `make mismatch_dc`, `make model_records`: longer runs outside CI, recorded in doc/.
 # `make datasheet RUN=... RUN_NAME=...`: the datasheet's curves and results table from a run.
 BUILD   := build/cosim
 VENV    := build/venv
@@ -59,6 +59,9 @@ crossings: setup all layout
 mismatch_dc: setup all layout
 	$(RUNENV) python scripts/mismatch_dc.py -n 4 -j 2
 
+model_records: setup all layout
+	$(RUNENV) python scripts/model_records.py -j 2
+
 # Datasheet curves and results table from a sign-off run folder (default: the last `make test`).
 RUN      ?= build/signoff/pufcyc
 RUN_NAME ?= the sign-off run in $(RUN)
@@ -84,4 +87,4 @@ lint:
 clean:
 	rm -rf $(BUILD)
 
-.PHONY: all setup example test lint clean layout cc_sweep crossings mismatch_dc datasheet
+.PHONY: all setup example test lint clean layout cc_sweep crossings mismatch_dc datasheet model_records

@@ -28,8 +28,15 @@ working tree of issue 6 (2026-12-25, before the closing CI run), unless a record
        code (2 LSB); a -1 dBFS sine near Nyquist moves up to 17 LSB.
      - high
      - Taps at 3/8 and 5/8 of an 8-unit rppd ladder (0.525 / 0.675 V), +-75 mV of room.
-     - ``ladder`` (rows ladder_tap_high, ladder_tap_low); dc_linearity; cmp_offset_window.
-       Open: the model run with offsets forced to +-60 mV (pending: model).
+     - ``ladder`` (rows ladder_tap_high, ladder_tap_low); dc_linearity; cmp_offset_window;
+       the model with each comparator's offset forced to -60 and +60 mV (row
+       model_offset_window: no code lost at any corner). On the 30 mismatch samples of each
+       corner (stretch rows model_offset_window_mismatch, model_offset_shift; doc/model_records.md)
+       transitions move up to 0.91/0.80/1.13 LSB and ff_hot sample 15 loses one code: the path
+       error k x 0.3 V (the references' drop and extra feedback capacitance, doc/failures.md
+       F30) is not corrected by the redundancy. Listed, not met: "must not change any code"
+       holds for the nominal parameters only. Planted fault ladder_tap_high (VTH at 0.75 V)
+       fails sndr_typical (36.0 dB in its trial).
    * - R2
      - First code registered after 3.5 us by construction.
      - high

@@ -186,3 +186,23 @@ Each entry: what failed, where it was seen, its cause, and the fix.
 - Cause: OpenSTA's scenes drop the SDC's set_load; read_spef -name leaves a corner unannotated.
 - Fix: flow/seq/sta.tcl times with define_corners and read_spef -corner after the SDC, and
   checks each SPEF by name first.
+
+## F30. The model's codes one LSB low against the transistors
+- Seen: first model_dc runs: model 7 41 75 109 143 177 212 246 against dc_sweep's
+  7 41 75 110 144 178 212 247 at tt; 4, 4 and 5 of 8 codes one low at tt, ss_cold, ff_hot.
+- Cause: the first step's offset was taken at Vs = 0.6 V, D = -1 (outside the redundancy's
+  range), and in circuit that step's error moves with VR(D) - Vs: at tt -5.6 mV + 7.8 mV/V
+  (VR(D) - Vs) over eight inputs; with ideal references that term goes and -0.35 % of
+  OUT - VR0 stays. The ladder's 6 uA through the references' 200 Ohm puts VR0 1.2 mV high and
+  VR2 1.2 mV low, and about 0.7 fF on the summing node follows OUT beyond Cf.
+- Fix: model_step takes a second first step after a second reset (D = 0, Vs = VR1); the model
+  carries k, the first step's error per volt of VR(D) - Vs (8.5, 7.1, 10.7 mV/V), at every step,
+  with offsets taken where VR(D) = Vs: 7, 6 and 8 of 8 codes equal. SNDR at tt 48.2 -> 47.7 dB.
+
+## F31. model_amp found a second operating point on mismatch samples
+- Seen: first 30-sample run: a0_db 26-28 dB at OUT 0.9 V on tt and ss_cold samples, -5.2 dB on
+  ff_hot sample 17, hence step offsets of hundreds of mV and SNDR down to 16.6 dB.
+- Cause: the ideal DC loop also solves with INN at -0.75 V and OUT at -0.17 V (the switches'
+  junctions on INN); .nodeset v(inn) stopped holding it once mismatch moved the offset.
+- Fix: the loop holds INN above 0.2 V, and the bench fails unless OUT is within 50 mV of each
+  level a gain is taken at (that sample: 67.9 dB at 0.9 V).
