@@ -110,10 +110,12 @@ prints.
 |---|---|
 | `cells/` | one leaf block a file, hand-written SPICE subcircuits; `pufcyc_core.spice` wires them |
 | `rtl/` | the sequencer (SystemVerilog) and its d_cosim wrapper |
+| `tb/` | the sequencer's self-checking bench and reset test (Icarus Verilog) |
+| `flow/seq/` | the sequencer's OpenROAD flow: configuration, constraints, timing script |
 | `benches/` | ngspice decks, one a bench, and their post scripts; `benches/lib/` the converter with its sequencer |
-| `pufcyc/` | measurement code: raw-file reader, settling finder, frame decoding |
-| `tests/` | pytest cases of the measurement code |
+| `pufcyc/` | the behavioural model (`model.py`) and measurement code: raw-file reader, settling finder, frame decoding |
+| `tests/` | pytest cases of the model and the measurement code |
 | `layout/` | Magic Tcl scripts of the drawn blocks (residue amplifier, capacitor array); `make layout` writes build/gds/ |
-| `scripts/` | set-up, bench times, the layout rule measure, and the longer runs outside CI (`make cc_sweep`, `make crossings`, `make mismatch_dc`) |
+| `scripts/` | set-up, bench times, the layout rule measure, and the longer runs outside CI (`make cc_sweep`, `make crossings`, `make mismatch_dc`, `make model_records`), the datasheet's plots and results table (`make datasheet`) |
 | `signoff/` | configurations (`pufcyc.toml`; `pufcyc_opamp.toml` and `pufcyc_caps.toml` for the drawn blocks), the locked limits copy, the pending list, planted faults |
-| `doc/` | interfaces, design failures, the review table, the records of the longer runs, plots (`doc/img/`) |
+| `doc/` | the datasheet (`datasheet.md`), interfaces, design failures, the review table, the records of the longer runs, plots (`doc/img/`) |

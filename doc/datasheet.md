@@ -114,6 +114,16 @@ mismatch sample where the row has samples). 'not measured' means the run printed
 
 <!-- end of results table -->
 
+SNDR comes from the behavioural model (`pufcyc/model.py`), not from a transient of the whole
+converter: the bench `model` measures, at each corner and mismatch sample, the comparators' trip
+levels in circuit, the capacitor ratios of the extracted array, the op-amp's gain, feedback
+factor, slew and time constant in the flip-around stage, each step's offset and its error per
+volt of reference step, and the noise at OUT. The model then converts a -1 dBFS coherent sine.
+Its noise is an estimate: kT/C of each sampling plus the op-amp's noise from `.noise` of the
+closed loop (ngspice has no periodic noise analysis). `model_dc` checks the model against the
+transistor converter on the eight DC inputs. The longer model runs (DNL of a ramp, missing
+codes over the 30 samples, a long spectrum) are in doc/model_records.md.
+
 ## Curves
 
 - Transfer and INL of the eight DC inputs at tt, ss_cold and ff_hot (dc_sweep; the run named in
