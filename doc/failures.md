@@ -206,3 +206,9 @@ Each entry: what failed, where it was seen, its cause, and the fix.
   junctions on INN); .nodeset v(inn) stopped holding it once mismatch moved the offset.
 - Fix: the loop holds INN above 0.2 V, and the bench fails unless OUT is within 50 mV of each
   level a gain is taken at (that sample: 67.9 dB at 0.9 V).
+
+## F32. A longer step limit stopped the wake bench
+- Seen: to cut CI time, the converter benches' tran step limit went from 1 ns to 5 ns:
+  dc_sweep at tt gave the same codes 16 % sooner, but wake at tt aborted at 48.9 us with
+  "Timestep too small" (signoff sim, 2026-12-25).
+- Fix: none taken; the step limit stays 1 ns on every converter bench.
