@@ -4,7 +4,8 @@ Pufcyc design review table
 Each finding of the project's reviews, with its failing case, its severity, the fix (or the
 reason for none) and the run that covers it. R1-R9 are the review of the plan; C1-C4 the second
 review of the plan (issue 4); V1-V6 the review of the first cut's netlists and waveforms, and
-X1-X3 the corners, mismatch and drawn core of issue 6. Rows named here are those of
+X1-X3 the corners, mismatch and drawn core of issue 6, M1-M4 the model, the sequencer's
+benches and its flow (issue 7). Rows named here are those of
 ``signoff/pufcyc.toml`` (the project's own), ``signoff/pufcyc_opamp.toml``,
 ``signoff/pufcyc_caps.toml`` and the locked limits; each runs at every corner unless its row
 says otherwise, in ``bash .ci/run``. Severity: *high* breaks a binding row, *medium* spends
@@ -82,7 +83,10 @@ working tree of issue 6 (2026-12-25, before the closing CI run), unless a record
      - medium
      - Whole sign-off run budgeted at 150 core-minutes; a clock <= 4 s.
      - ``scripts/bench_times.py`` after every sign-off run (``make test``); the README records
-       each bench's time.
+       each bench's time. Met before the model: 137.7 core-minutes in the quiet CI run of
+       b55411b (a clock 3.95 s). Not met since: 229.3 in the CI run of 85bec79 with some load
+       beside it, about 170 quiet, with the model (30.8) and model_dc (23.0); open as ci_time
+       in signoff/pending.
    * - C1
      - Sleep shorts VIN through the TGs.
      - high
@@ -200,6 +204,33 @@ working tree of issue 6 (2026-12-25, before the closing CI run), unless a record
      - signoff/pufcyc_opamp.toml (opamp_drawn_gain), signoff/pufcyc_caps.toml (caps_ratio_a,
        caps_ratio_b); ``layout_rules`` (LU.b on every part of N+, space beside wide lines) on
        both GDS; planted layout fault caps_wire_beside_plate (fails caps_wide_space).
+   * - M1
+     - The model one LSB low against the transistors on 4-5 of the 8 DC inputs: the first
+       step's error moves with VR(D) - Vs (the references' drop, extra feedback capacitance).
+     - medium
+     - The model carries k, the first step's error per volt of VR(D) - Vs, from a second
+       reset in model_step (doc/failures.md F30).
+     - model_agreement (``model_dc``, every corner); sndr.
+   * - M2
+     - model_amp held the op-amp at a second operating point (INN -0.75 V) on mismatch
+       samples: A0 26 dB, SNDR down to 16.6 dB.
+     - high
+     - The DC loop holds INN above 0.2 V; the bench fails unless OUT is within 50 mV of each
+       level a gain is taken at (doc/failures.md F31).
+     - sndr and sndr_stretch (``model``, 30 samples at each corner).
+   * - M3
+     - Sequencer timed without its port loads (OpenSTA scenes drop set_load).
+     - medium
+     - flow/seq/sta.tcl times with define_corners and read_spef -corner after the SDC
+       (doc/failures.md F29).
+     - sequencer_setup_slack, sequencer_hold_slack (``seq_flow``).
+   * - M4
+     - The sequencer's digit weights not checked against the ideal transfer.
+     - high
+     - tb/pufcyc_seq_tb.sv checks every code against the ideal in both wait modes, with EN
+       dropped mid-frame; tb/pufcyc_seq_reset_tb.sv fails on any unknown output after reset.
+     - sequencer_bench (``seq_sim``), sequencer_reset (``seq_reset``); planted fault
+       seq_digit_weight (D9 weighted 2) fails sequencer_bench.
 
 V3, the compensation sweep (doc/settling_vs_cc.csv, worst of the three steps, extracted):
 

@@ -10,16 +10,19 @@ from pathlib import Path
 roots = [Path(a) for a in sys.argv[1:]] or [Path("build/signoff/pufcyc")]
 runs = []
 for root in roots:
-    found = sorted(root.glob("spec/*/*/run.log.cmd")) + \
-        sorted(root.glob("faults/*/run/spec/*/*/run.log.cmd"))
+    # a deck's run writes run.log.cmd first, a command bench's run command.log.cmd
+    found = sorted(p for name in ("run.log.cmd", "command.log.cmd")
+                   for pattern in (f"spec/*/*/{name}", f"faults/*/run/spec/*/*/{name}")
+                   for p in root.glob(pattern))
     if not found:
         sys.exit(f"no runs under {root}")
     runs += [(root, cmd) for cmd in found]
 per_bench = defaultdict(float)
 for root, cmd in runs:
     folder = cmd.parent
-    # one single-threaded ngspice and its post script: run.log.cmd (written at the start) to
-    # the newest file (at the end); on a loaded machine at least the run's core time
+    # one run (a single-threaded ngspice and its post script, or a command): its .cmd file
+    # (written at the start) to the newest file (at the end); on a loaded machine at least the
+    # run's core time; seq_flow runs two threads
     end = max(p.stat().st_mtime for p in folder.iterdir() if p.is_file())
     minutes = (end - cmd.stat().st_mtime) / 60
     rel = Path(root.name) / folder.relative_to(root)
