@@ -6,10 +6,10 @@ VR0 vr0 0 0.3
 XB vdd 0 en vbp vbn pufcyc_bias
 XA vdd 0 en vbp vr0 inn out pufcyc_opamp
 * Cf from OUT to INN, Cs from INN to its DAC level (AC ground)
-CF out inn 200f
-CS inn vr0 200f
-* the other set sampling OUT (400 fF, tops at VR0), comparators and wiring (50 fF)
-CL out vr0 450f
+CF out inn 340f
+CS inn vr0 340f
+* the other set sampling OUT (680 fF, tops at VR0), comparators and wiring (50 fF)
+CL out vr0 730f
 * ideal DC loop, open above 1 kHz: OUT at VR0 + VOFF
 EDC fbx 0 out 0 1
 VOFF fbx fbdc dc 0.3

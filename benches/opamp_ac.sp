@@ -10,11 +10,11 @@ XA vdd 0 en vbp vr0 inn out pufcyc_opamp
 * Tian's probe between the op-amp's output and its load
 VI outn out dc 0 ac 0
 II 0 outn dc 0 ac 0
-* the flip-around load: Cf = Cs = 200 fF, the other set sampling OUT (400 fF), comparator
-* and wiring (50 fF): about 0.6 pF, beta about 0.44
-CF outn inn 200f
-CS inn vr0 200f
-CL outn vr0 450f
+* the flip-around load: Cf = Cs = 340 fF, the other set sampling OUT (680 fF), comparator
+* and wiring (50 fF): about 0.9 pF
+CF outn inn 340f
+CS inn vr0 340f
+CL outn vr0 730f
 * ideal DC loop for the operating point (open above 1 kHz, OUT at 0.3 + VOFF), and the 1 Hz
 * drive (CAC ties INN to VAC for the DC gain, shrunk away for the loop gain)
 EDC fbx 0 out 0 1

@@ -68,7 +68,7 @@ set k = 0
 foreach tdv 0.05n 0.25n 0.5n 1n 1.5n
   alterparam td = $tdv
   reset
-  tran 1n 4100n 0 10n
+  tran 1n 4100n 0 5n
   * first run only. idd_ua: VDD over a whole frame converting (k = 6..16); idd_off_ua:
   * sleep, 100-400 ns, CLK running (clkgen and switch gates alone)
   if $k = 0

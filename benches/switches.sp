@@ -144,12 +144,12 @@ echo "ron_dac_vr1_kohm = $&tg_r1"
 echo "ron_dac_vr2_kohm = $&p_r2"
 echo "ron_reset_kohm = $&n_rs"
 let rmax = max( max( max(tg_in, tg_out), max(n_top, n_inn) ), max( max(n_r0, tg_r1), max(p_r2, n_rs) ) )
-* ron_load_ns, Ron into its load: a bottom, DAC or OUT switch 200 fF; a top or INN switch 400 fF
-* (Cs + Cf), the reset switch 400 fF (as large as a set, a bound); the mux 50 fF (two comparator
+* ron_load_ns, Ron into its load: a bottom, DAC or OUT switch 340 fF; a top or INN switch 680 fF
+* (Cs + Cf), the reset switch 680 fF (as large as a set, a bound); the mux 50 fF (two comparator
 * input pairs, about 30 fF, and junctions), judged here by that much smaller load, not in
 * ron_max_kohm
-let t1 = max( max(tg_in, tg_out), max(n_r0, max(tg_r1, p_r2)) ) * 200f * 1k
-let t2 = max( max(n_top, n_inn), n_rs ) * 400f * 1k
+let t1 = max( max(tg_in, tg_out), max(n_r0, max(tg_r1, p_r2)) ) * 340f * 1k
+let t2 = max( max(n_top, n_inn), n_rs ) * 680f * 1k
 let t3 = tg_mux * 50f * 1k
 let tl = max( max(t1, t2), t3 ) * 1e9
 * power-down leakage (the sweep's last point: the copy 6 sources do not depend on VL)

@@ -37,10 +37,10 @@ XM6A X6 A VSS VSS sg13_lv_nmos w=6u l=1u m=5
 * 0.4 uA/sq keeps V_SD,sat at 0.10-0.14 V (ss_cold, tt) for the 0.24 V left
 * at OUT = 0.9 V and 1.14 V
 XM7 OUT VBP VDD VDD sg13_lv_pmos w=12.5u l=1u m=16
-* compensation (load: the flip-around stage, Cs = Cf = 200 fF, about 0.6 pF in all, beta
-* about 0.44): Cc 21 x 21 um (about 0.66 pF) in series with the triode NMOS
-* M8 (Rz about 6/gm6: left-half-plane zero); chosen on the settle check for the
-* shortest 1 mV settling at ss_cold with the first overshoot under 0.1 % there
+* compensation (load: the flip-around stage, Cs = Cf = 340 fF, about 0.9 pF in all): Cc
+* 21 x 21 um (about 0.66 pF) in series with the triode NMOS M8 (Rz about 6/gm6: left-half-plane
+* zero); chosen on the settle sweep for the shortest 1 mV settling at ss_cold with the 200 fF
+* sets; with 340 fF, 23 um gains 1 ns there (91.2 against 92.5 ns)
 XCC OUT NC cap_cmim w=21u l=21u
 XM8 NC G8 A VSS sg13_lv_nmos w=4u l=0.5u
 * replica: M10 (5 uA) into M9 (diode, as M8 at L = 0.5 um) on M11 (0.4 units

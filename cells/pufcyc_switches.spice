@@ -3,19 +3,19 @@
 + TA0 TAI AIN AIN_B ACO ACO_B AFO AFO_B AR0 AR1 AR1_B AR2_B TB0 TBI BCO BCO_B BFO BFO_B
 + BR0 BR1 BR1_B BR2_B RS MIN MIN_B MOU MOU_B
 * Ron at ss, -40 C, 1.14 V, full gate drive (switches bench, R4); target Ron x load <= 2 ns
-* (400 fF on a top, 200 fF on a bottom). Junctions: as = ad = W x 0.34 um,
+* (680 fF on a top, 340 fF on a bottom). Junctions: as = ad = W x 0.34 um,
 * ps = pd = 2 (W + 0.34 um), one finger. Sleep at ff_hot (OUT and INN at VSS, VIN at 0.9 V):
 * 61 nA from VIN and the references (switches bench).
 
 * ---- set A ----
-* top to VR0, the sampling switch (opens first): 400 fF top, 1.0 kOhm -> 0.4 ns; its charge
+* top to VR0, the sampling switch (opens first): 680 fF top, 1.0 kOhm -> 0.7 ns; its charge
 * lands on a top held at VR0, so it is signal-independent (an offset). Switches that pass only
 * VR0 or INN (0.3 V) are NMOS at L = 0.13 um: as good as a long one there, and 3.7 nA/um off
 * at ff_hot against 25 nA/um at L = 0.5 um
 XTA0  A_TOP TA0 VR0 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * top to INN, inside the amplify loop: 1.0 kOhm
 XTAI  A_TOP TAI INN VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* Cs and Cf bottoms to VIN (tracking): TG, worst 5.7 kOhm near 0.675 V -> 1.14 ns on 200 fF.
+* Cs and Cf bottoms to VIN (tracking): TG, worst 5.7 kOhm near 0.675 V -> 1.94 ns on 340 fF.
 * TGs: NMOS at L = 0.5 um (the short one is off above 0.55 V at ss_cold), PMOS at L = 0.13 um
 * (stronger at 0.65-0.9 V; in sleep its gate is at VDD and no terminal rises above 0.9 V);
 * both halves are weak near 0.675 V

@@ -16,10 +16,12 @@ proc pin {name layer x1 y1 x2 y2} {
     select clear
 }
 
-# unit: MIM 5.72 x 5.72 (50 fF); generator's Metal5 plate 6.92, TopMetal1 5.32 (inset 0.8)
-set P   6.92
+# unit: MIM 7.46 x 7.46 (85 fF; Cs/Cf sigma 0.095 %, 5.72 gave 0.12 %); generator's Metal5
+# plate uw + 1.2, TopMetal1 uw - 0.4 (inset 0.8)
+set uw  7.46
+set P   [expr {$uw + 1.2}]
 set ins 0.8
-set py  10.32         ;# row pitch: plates 3.4 apart, room for a VSS TopMetal1 line
+set py  [expr {$P + 3.4}] ;# row pitch: plates 3.4 apart, room for a VSS TopMetal1 line
                       ;# 1.64 wide, 1.68 clear (TM1.b 1.64) between the rows' tops
 set tw  0.3           ;# bottom track width (not a wide line)
 set ts  0.8           ;# track space, beside plates too (0.24 needed, Mn.e); at 0.4 the
@@ -61,7 +63,7 @@ for {set i 0} {$i < 6} {incr i} {
             set name XC$i$j
         }
         box values [ux $j]um [uy $i]um [ux $j]um [uy $i]um
-        magic::gencell sg13g2::cap_cmim $name w 5.72 l 5.72
+        magic::gencell sg13g2::cap_cmim $name w $uw l $uw
     }
 }
 
@@ -139,7 +141,7 @@ for {set i 1} {$i <= 4} {incr i} {
 # VSS TopMetal1 line in each gap between core rows, joined to the dummies' ring: without it
 # a top's edge couples to the next row's bottoms of the other set, which follow OUT while
 # that set samples, and so adds to Cf (rows 0.6 apart with no line: 0.99 fF of A_TOP to
-# B_CS + B_CF, extracted; 0.34 fF here)
+# B_CS + B_CF, extracted; 0.34 fF here, both with the 5.72 um units)
 for {set i 1} {$i < 4} {incr i} {
     set yg [expr {[uy $i] - ($py - $P) / 2.0}]
     rect m6 [expr {[ux 0] + $ins}] [expr {$yg - 0.82}] [expr {[ux 5] + $P - $ins}] [expr {$yg + 0.82}]
