@@ -68,7 +68,8 @@ set k = 0
 foreach tdv 0.05n 0.25n 0.5n 1n 1.5n
   alterparam td = $tdv
   reset
-  tran 1n 4100n 0 5n
+  * step limit 2 ns: 5 and 10 ns stop on cclk at ss_cold (doc/failures.md F34)
+  tran 1n 4100n 0 2n
   * first run only. idd_ua: VDD over a whole frame converting (k = 6..16); idd_off_ua:
   * sleep, 100-400 ns, CLK running (clkgen and switch gates alone)
   if $k = 0

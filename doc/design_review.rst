@@ -192,9 +192,9 @@ working tree of issue 6 (2026-12-25, before the closing CI run), unless a record
      - cmp_offset and caps_ratio benches with samples = 30; ``make mismatch_dc`` for the whole
        converter (doc/mismatch_dc.md).
      - cmp_offset_window (every sample within 40 mV), cmp_offset_sigma_high/low (10 mV),
-       caps_ratio_window (0.39 %, worst 0.301 %). Not met: caps_ratio_sigma and
-       caps_ratio_sigma_b, 0.114 % and 0.142 % against the 0.1 % budget (pending, with their
-       figures).
+       caps_ratio_window (0.39 %), caps_ratio_sigma and caps_ratio_sigma_b (0.1 %): missed
+       with 5.72 um units (0.114 and 0.142 %, attempt 1), met with 7.46 um units (attempt 2,
+       doc/failures.md F33) at the cost of settling margin at ss_cold.
    * - X3
      - The residue amplifier and the capacitor array not drawn.
      - high

@@ -212,3 +212,25 @@ Each entry: what failed, where it was seen, its cause, and the fix.
   dc_sweep at tt gave the same codes 16 % sooner, but wake at tt aborted at 48.9 us with
   "Timestep too small" (signoff sim, 2026-12-25).
 - Fix: none taken; the step limit stays 1 ns on every converter bench.
+
+## F33. Capacitor ratios outside the 0.1 % budget
+- Seen: caps_ratio over 30 samples at tt, 5.72 um units (32.7 um2, 50 fF): Cs/Cf sigma 0.114 %
+  (set A) and 0.142 % (set B); over seeds 0-6 (210 samples) 0.127 and 0.128 %, a miss on every
+  seed.
+- Cause: the kit's cap_cmim scales each unit by 1 %/sqrt(area in um2): 0.124 % for Cs/Cf of four
+  units each, whatever the centroid.
+- Fix: 7.46 um units (55.7 um2, 85 fF; Cs = Cf = 340 fF): 0.082 and 0.099 % at the project's
+  seed, 0.088 and 0.087 % pooled over seeds 0-6 (one figure in 14 above 0.1 %). Settling at
+  ss_cold goes from 76.8 to 92.5 ns and switch Ron x load to 1.94 of 2 ns (trial runs of
+  signoff sim on a copy; the closing CI run gives the figures that stand).
+
+## F34. The phases bench stopped with the larger array
+- Seen: phases at ss_cold, controls 0.25 ns late, with the 7.46 um array: "Timestep too small"
+  on cclk at 3.527 us, 1.6 ns after the db0/db1 edges.
+- Cause: the solver's step, not the circuit: with a 5 ns step limit the same run passes, and
+  the 5.72 um array gives the same figures at 5 ns as at 10 ns. With 5 ns the planted fault
+  phases_amp_early then stopped the same way at ss_cold (CI run of 7d9cd05: the fault was not
+  judged caught), and with 1 ns at 3.78 us.
+- Fix: phases.sp's step limit 2 ns: the clean bench and the planted fault both run through at
+  tt, ss_cold and ff_hot (signoff sim on copies). It stays a solver-step sensitivity on cclk,
+  not understood further.
