@@ -84,9 +84,8 @@ working tree of issue 6 (2026-12-25, before the closing CI run), unless a record
      - Whole sign-off run budgeted at 150 core-minutes; a clock <= 4 s.
      - ``scripts/bench_times.py`` after every sign-off run (``make test``); the README records
        each bench's time. Met before the model: 137.7 core-minutes in the quiet CI run of
-       b55411b (a clock 3.95 s). Not met since: 229.3 in the CI run of 85bec79 with some load
-       beside it, about 170 quiet, with the model (30.8) and model_dc (23.0); open as ci_time
-       in signoff/pending.
+       b55411b (a clock 3.95 s). Not met since: 177.7 in the quiet CI run of ea276aa, with the
+       model (21.7) and model_dc (16.3); open as ci_time in signoff/pending.
    * - C1
      - Sleep shorts VIN through the TGs.
      - high

@@ -27,10 +27,9 @@ capacitor sets (Cs = Cf) amplify in turn. The digits merge as `code = clamp((S +
 
 ## Results
 
-Figures from `bash .ci/run` on a clean clone of commit 85bec79 beside the project, 2026-12-25
+Figures from `bash .ci/run` on a clean clone of commit ea276aa beside the project, 2026-12-25
 (`make test`: pytest 56 passed; `signoff run` of `signoff/pufcyc_opamp.toml` and
-`signoff/pufcyc_caps.toml`, both SIGNOFF PASS; then `signoff/pufcyc.toml`, SIGNOFF OPEN: 62 of
-64 rows met, the two missed on `signoff/pending`, and all five planted faults caught;
+`signoff/pufcyc_caps.toml`, both SIGNOFF PASS; then `signoff/pufcyc.toml`, **SIGNOFF PASS**: all 64 rows met, stretch rows too, and all five planted faults caught;
 spec/table.md and spec/values.csv of that run). Every bench simulates the extracted residue
 amplifier and capacitor array (Magic, C only); the other cells are their schematics, which is
 why signoff's table says "met on the schematic". SNDR comes from the Python model with
@@ -41,59 +40,54 @@ says so.
 
 | row (limit) | bench.figure | tt | ss_cold | ff_hot | other | status |
 |---|---|---|---|---|---|---|
-| settling (<= 100 ns) | settle.t_settle_ns, worst of 3 steps | 57.0 | 76.8 | 71.2 | ss, ff at 1.14 V, 105 C: 75.1, 74.7; ff at -40 C: 71.3 | met, extracted op-amp and array |
+| settling (<= 100 ns) | settle.t_settle_ns, worst of 3 steps | 76.5 | 92.5 | 66.8 | ss, ff at 1.14 V, 105 C: 83.8, 68.6; ff at -40 C: 67.3 | met, extracted op-amp and array |
 | opamp_gain (>= 60 dB) | opamp_ac.dc_gain_db, least of OUT 0.3/0.6/0.9 V | 70.7 | 72.5 | 65.4 | ss, ff at 1.14 V, 105 C: 65.3, 62.7 | met |
-| opamp_stability (>= 60 deg) | opamp_ac.pm_deg | 88.1 | 89.9 | 85.2 | - | met |
-| bias_startup (<= 1000 ns) | opamp_ac.bias_ready_ns | 114 | 141 | 96 | - | met |
-| first_vs_tenth (<= 1 LSB) | wake.code_diff_lsb | 0 | 0 | 0 | - | met (codes 20 and 234 at 0.35 and 0.85 V, every corner) |
-| first_code_time (<= 3.5 us) | wake.first_code_us | 3.350 | 3.351 | 3.350 | - | met |
-| dc_linearity (<= 2 LSB) | dc_sweep.inl_lsb | 0.714 | 0.714 | 0.571 | ss, ff at 1.14 V, 105 C: 0.571, 0.571 | met |
-| sndr (>= 45 dB) | model.sndr_db, least of 30 samples | 47.30 | 47.71 | 46.66 | - | met, model |
+| opamp_stability (>= 60 deg) | opamp_ac.pm_deg | 85.2 | 87.4 | 81.4 | - | met |
+| bias_startup (<= 1000 ns) | opamp_ac.bias_ready_ns | 114 | 140 | 96 | - | met |
+| first_vs_tenth (<= 1 LSB) | wake.code_diff_lsb | 0 | 0 | 0 | - | met (inputs 0.35 and 0.85 V, every corner) |
+| first_code_time (<= 3.5 us) | wake.first_code_us | 3.350 | 3.350 | 3.350 | - | met |
+| dc_linearity (<= 2 LSB) | dc_sweep.inl_lsb | 0.571 | 0.714 | 0.571 | ss, ff at 1.14 V, 105 C: 0.714, 0.714 | met |
+| sndr (>= 45 dB) | model.sndr_db, least of 30 samples | 47.76 | 47.98 | 47.35 | - | met, model |
 | supply_current (<= 0.36 mA, tt) | wake.idd_ma | 0.135 | - | - | - | met |
-| powerdown_current (<= 2 uA, ff_hot) | powerdown.ipd_ua | - | - | 0.484 | - | met |
-| model_agreement (<= 1 LSB) | model_dc.code_diff_lsb | 1 | 1 | 0 | - | met |
+| powerdown_current (<= 2 uA, ff_hot) | powerdown.ipd_ua | - | - | 0.486 | - | met |
+| model_agreement (<= 1 LSB) | model_dc.code_diff_lsb | 1 | 1 | 1 | - | met |
 | sequencer_bench, sequencer_reset (0 failures) | seq_sim.failures, seq_reset.failures | 0, 0 | - | - | logic benches, no corner | met |
 | sequencer_setup_slack, _hold_slack (>= 0 ns) | seq_flow, slow and fast Liberty corners, 5 % derates | 0.350, 0.125 | - | - | - | met |
 | sequencer_drc (0) | seq_flow.drc_violations, the kit's KLayout deck on the final GDS | 0 | - | - | - | met |
-| sndr_stretch (stretch, >= 47 dB) | model.sndr_db | 47.30 | 47.71 | 46.66 | - | missed at ff_hot: 5 of 30 samples below 47 dB |
+| sndr_stretch (stretch, >= 47 dB) | model.sndr_db | 47.76 | 47.98 | 47.35 | - | met |
 | fast_wake_match (stretch, <= 1 LSB) | wake_fast.code_diff_lsb | 0 | 0 | 0 | - | met |
-| fast_wake_time (stretch, <= 3.0 us) | wake_fast.first_code_us | 2.850 | 2.851 | 2.850 | - | met |
+| fast_wake_time (stretch, <= 3.0 us) | wake_fast.first_code_us | 2.850 | 2.850 | 2.850 | - | met |
 | offset (reported) | dc_sweep.offset_lsb | -1 | -1 | -1 | - | reported |
-| gain_error (reported) | dc_sweep.gain_error_lsb | 1 | 1 | 0 | - | reported |
-| opamp_area, caps_area (reported) | drawn bounding boxes | 3496 um2 | 4883 um2 | | | reported |
+| gain_error (reported) | dc_sweep.gain_error_lsb | 1 | 1 | 1 | - | reported |
+| opamp_area, caps_area (reported) | drawn bounding boxes | 3496 um2 | 6451 um2 | | | reported |
 
-The same run met every row of the project's own but two (doc/design_review.rst names the
-finding each covers): among them the comparators in circuit, through the real mux from the
-op-amp's output impedance (threshold error worst 4.1 mV at ss_cold, kick-back at most 4.0 mV,
-decision at most 10.1 ns, no hold error), every one of 30 mismatch samples within 16.7 mV of its
-tap (sigma 7.3 and 4.4 mV), the capacitor ratios of 30 samples within 0.301 % (0.39 % needed),
-the phase chain with the controls 0.05-1.5 ns late (no violation, least gap 1.25 ns, CIN never
-off its source for more than 0.024 ns), LU.b and the wide-line spaces on both layouts, and the
-model with each comparator's offset forced to -60 and +60 mV (no code lost at any corner).
-Not met, and pending with their figures: the capacitor-ratio sigma of set A and set B, 0.114 %
-and 0.142 % against the plan's 0.1 %. Stretch rows missed, printed and not gating: sndr_stretch
-(above), and R1's offset test on the mismatch samples (ff_hot sample 15 loses one code; a
-transition moves up to 1.125 LSB). The eight dc_sweep codes at tt: 7, 41, 75, 110, 144, 178,
-212, 247 for 0.32, 0.40, ... 0.88 V (ideal 8, 42, 76, 111, 145, 179, 213, 247); the model's:
-7 41 75 110 144 178 212 246.
+The same run met every row of the project's own (doc/design_review.rst names the finding each
+covers): among them the capacitor-ratio sigma of set A and set B, 0.082 % and 0.099 % against
+the plan's 0.1 % (30 samples; every sample within 0.269 % of the 0.39 % that 8 bits need),
+the comparators in circuit, through the real mux from the op-amp's output impedance
+(threshold error worst 4.1 mV at ss_cold, kick-back at most 4.0 mV, decision at most 10.1 ns,
+no hold error), every one of 30 mismatch samples within 16.7 mV of its tap (sigma 7.3 and
+4.4 mV), the phase chain with the controls 0.05-1.5 ns late (no violation, least gap 1.25 ns, chain at most 5.47 ns, CIN never off its source for more than 0.024 ns), switch Ron x load
+at most 1.94 ns of 2, LU.b and the wide-line spaces on both layouts, and the model with each
+comparator's offset forced to -60 and +60 mV (no code lost at any corner, nor on any of the 90
+mismatch samples; a transition moves at most 0.81 LSB). The eight dc_sweep codes at tt: 7,
+41, 76, 110, 144, 179, 213, 247 for 0.32, 0.40, ... 0.88 V (ideal 8, 42, 76, 111, 145, 179,
+213, 247); the model's: 8 42 76 110 144 179 213 247.
 
-Longer runs outside CI, each recorded with its generator: the compensation sweep
+Longer runs outside CI, each recorded with its generator, all taken with the earlier 200 fF
+capacitor sets (doc/failures.md F33) and not run again since: the compensation sweep
 (doc/settling_vs_cc.csv, doc/img/settling_vs_cc.png), the corner crossings
 (doc/corner_crossings.md: every row met), the whole converter with mismatch
 (doc/mismatch_dc.md: inl 0.571 LSB on four samples, offset -3 to 0 LSB) and the model's long
 records (doc/model_records.md: no missing code on any of 90 samples, largest DNL 0.62 LSB).
 
 Time of each bench run in that run (design review R9; scripts/bench_times.py, wall time of
-single-threaded runs, eight at a time on eight cores, with two more simulation processes
-beside them for part of the run), in minutes, all corners and samples of each bench summed:
-wake 57.3, wake_fast 43.4, dc_sweep 32.4, model 30.8 (93 runs), model_dc 23.0, settle 11.9,
-seq_flow 6.6 (two threads), cmp 5.7, phases 4.2, cmp_offset 3.3, powerdown 0.8, opamp_ac 0.5,
-the rest under 0.4 together, planted faults 9.0; total 229.3, **over the 150 core-minute
-budget** (pending: ci_time). The quiet run of b55411b, before the model and the flow, took
-137.7 for the same transistor benches (wake 41.9 there against 57.3 here: this run was about
-1.37 times slower from the load); at that rate this run would take about 170 quiet. The
-model's 90 samples and model_dc's repeat of the whole-converter DC transient at three corners
-are what the plan's budget did not foresee. CI took 36 minutes on eight cores.
+single-threaded runs, eight at a time on eight cores, nothing else running), in minutes, all corners and
+samples of each bench summed: wake 40.7, wake_fast 37.8, dc_sweep 25.8, model 21.7 (93 runs), model_dc 16.3, settle 9.0, cmp 4.3, seq_flow 3.8 (two threads), phases 3.5, cmp_offset 3.0, powerdown 0.6, opamp_ac 0.4, the rest under 0.3 together, planted faults 10.5; total 177.7, **over the 150 core-minute budget**
+(pending: ci_time). The quiet run of b55411b, before the model and the flow, took 137.7 for
+the transistor benches; the model's 90 samples and model_dc's repeat of the whole-converter DC
+transient at three corners are what the plan's budget did not foresee. CI took 30 minutes
+on eight cores.
 
 ## Use
 

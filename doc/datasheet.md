@@ -12,7 +12,7 @@ Status of each view of each block (from the run named in [Results](#results)):
 | block | schematic simulated | extracted simulated | DRC | LVS | area |
 |---|---|---|---|---|---|
 | pufcyc_opamp (residue amplifier) | yes | yes (every converter bench) | clean | clean | 3496.5 um2 |
-| pufcyc_caps (two capacitor sets) | yes | yes (every converter bench) | clean | clean | 4882.9 um2 |
+| pufcyc_caps (two capacitor sets) | yes | yes (every converter bench) | clean | clean | 6450.9 um2 |
 | pufcyc_bias, pufcyc_cmpn, pufcyc_cmpp, pufcyc_ladder, pufcyc_switches, pufcyc_clkgen | yes | not drawn | - | - | - |
 | rtl/pufcyc_seq.sv (sequencer) | RTL in ngspice (d_cosim, Verilator) and Icarus | placed and routed on sg13g2_stdcell (OpenROAD) | flow's DRC | - | - |
 
@@ -84,34 +84,34 @@ VIN at 0.9 V (sleep with CLK stopped was not simulated).
 
 <!-- results table: scripts/results_table.py -->
 
-From the CI run of commit 85bec79 (bash .ci/run on a clean clone, 2026-12-25); each cell is the worst of the bench's values at that corner (of every
+From the CI run of commit ea276aa (bash .ci/run on a clean clone, 2026-12-25, SIGNOFF PASS); each cell is the worst of the bench's values at that corner (of every
 mismatch sample where the row has samples). 'not measured' means the run printed no value.
 
 | row | limit | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|---|
-| settling: Gain-of-two step at full-range output (0.3 to 0.9 V and back) settles within 1 mV | <= 100 ns | 56.98 | 76.79 | 71.24 | extracted op-amp and array; other blocks schematic |
+| settling: Gain-of-two step at full-range output (0.3 to 0.9 V and back) settles within 1 mV | <= 100 ns | 76.52 | 92.54 | 66.78 | extracted op-amp and array; other blocks schematic |
 | opamp_gain: Residue amplifier open-loop DC gain, at outputs 0.3, 0.6 and 0.9 V | >= 60 dB | 70.7 | 72.51 | 65.37 | extracted op-amp and array; bias schematic |
 | first_vs_tenth: First conversion after enable against the tenth, inputs 0.35 V and 0.85 V | <= 1 LSB | 0 | 0 | 0 | whole converter: extracted op-amp and array, other blocks schematic, sequencer RTL |
 | first_code_time: Valid first code after enable, with the four-clock wait | <= 3.5 us | 3.35 | 3.35 | 3.35 | whole converter: extracted op-amp and array, other blocks schematic, sequencer RTL |
-| dc_linearity: Eight DC inputs 0.32 to 0.88 V against the straight line through the end codes | <= 2 LSB | 0.714 | 0.714 | 0.571 | whole converter, as wake |
-| opamp_stability: Loop phase margin of the residue amplifier in the flip-around stage, at outputs 0.3, 0.6 and 0.9 V | >= 60 deg | 88.11 | 89.85 | 85.16 | extracted op-amp and array; bias schematic |
-| bias_startup: The constant-gm bias starts from sleep: VBP within 1 % of its final current after enable | <= 1000 ns | 114 | 140.9 | 96.06 | extracted op-amp and array; bias schematic |
-| sndr: SNDR of a -1 dBFS sine on the model, parameters from the block benches, with mismatch | >= 45 dB | 47.3 (30 samples) | 47.71 (30 samples) | 46.66 (30 samples) | model, parameters from extracted op-amp and array and schematic comparators |
-| supply_current: Supply current while converting | <= 0.36 mA | 0.1348 | - | - | whole converter: extracted op-amp and array, other blocks schematic, sequencer RTL |
-| powerdown_current: Power-down current of the analog blocks, from the supply and the references | <= 2 uA | - | - | 0.4838 | whole converter, as wake |
-| model_agreement: Model codes against transistor codes on the eight DC inputs | <= 1 LSB | 1 | 1 | 0 | model against the whole converter |
+| dc_linearity: Eight DC inputs 0.32 to 0.88 V against the straight line through the end codes | <= 2 LSB | 0.571 | 0.714 | 0.571 | whole converter, as wake |
+| opamp_stability: Loop phase margin of the residue amplifier in the flip-around stage, at outputs 0.3, 0.6 and 0.9 V | >= 60 deg | 85.21 | 87.43 | 81.41 | extracted op-amp and array; bias schematic |
+| bias_startup: The constant-gm bias starts from sleep: VBP within 1 % of its final current after enable | <= 1000 ns | 114 | 140 | 96.13 | extracted op-amp and array; bias schematic |
+| sndr: SNDR of a -1 dBFS sine on the model, parameters from the block benches, with mismatch | >= 45 dB | 47.76 (30 samples) | 47.98 (30 samples) | 47.35 (30 samples) | model, parameters from extracted op-amp and array and schematic comparators |
+| supply_current: Supply current while converting | <= 0.36 mA | 0.1347 | - | - | whole converter: extracted op-amp and array, other blocks schematic, sequencer RTL |
+| powerdown_current: Power-down current of the analog blocks, from the supply and the references | <= 2 uA | - | - | 0.486 | whole converter, as wake |
+| model_agreement: Model codes against transistor codes on the eight DC inputs | <= 1 LSB | 1 | 1 | 1 | model against the whole converter |
 | sequencer_bench: Self-checking sequencer bench around the model: failures | <= 0 | 0 | - | - | RTL, Icarus |
 | sequencer_reset: Icarus reset test of the sequencer: failures | <= 0 | 0 | - | - | RTL, Icarus |
 | sequencer_setup_slack: Sequencer through the OpenROAD flow on sg13g2_stdcell: worst setup slack | >= 0 ns | 0.3502 | - | - | OpenROAD flow on sg13g2_stdcell |
 | sequencer_hold_slack: Sequencer through the OpenROAD flow on sg13g2_stdcell: worst hold slack | >= 0 ns | 0.1251 | - | - | OpenROAD flow on sg13g2_stdcell |
 | sequencer_drc: Sequencer through the OpenROAD flow on sg13g2_stdcell: DRC violations of the final GDS | <= 0 | 0 | - | - | OpenROAD flow on sg13g2_stdcell |
-| sndr_stretch: SNDR of a -1 dBFS sine on the model, with mismatch (stretch) | >= 47 dB (stretch) | 47.3 (30 samples) | 47.71 (30 samples) | 46.66 (30 samples) | model, parameters from extracted op-amp and array and schematic comparators |
+| sndr_stretch: SNDR of a -1 dBFS sine on the model, with mismatch (stretch) | >= 47 dB (stretch) | 47.76 (30 samples) | 47.98 (30 samples) | 47.35 (30 samples) | model, parameters from extracted op-amp and array and schematic comparators |
 | fast_wake_match: Two-clock wait: first conversion against the tenth, inputs 0.35 V and 0.85 V (stretch) | <= 1 LSB (stretch) | 0 | 0 | 0 | whole converter, as wake |
 | fast_wake_time: Two-clock wait: valid first code after enable (stretch) | <= 3.0 us (stretch) | 2.85 | 2.85 | 2.85 | whole converter, as wake |
 | offset: Offset from the DC inputs, untrimmed (reported) | reported (LSB) | -1 | -1 | -1 | whole converter, as wake |
-| gain_error: Gain error from the DC inputs, untrimmed (reported) | reported (LSB) | 1 | 1 | 0 | whole converter, as wake |
+| gain_error: Gain error from the DC inputs, untrimmed (reported) | reported (LSB) | 1 | 1 | 1 | whole converter, as wake |
 | opamp_area: Residue amplifier, drawn (reported) | reported (um2) | 3496 | - | - | drawn layout, bounding box |
-| caps_area: Common-centroid capacitor array, drawn (reported) | reported (um2) | 4883 | - | - | drawn layout, bounding box |
+| caps_area: Common-centroid capacitor array, drawn (reported) | reported (um2) | 6451 | - | - | drawn layout, bounding box |
 
 <!-- end of results table -->
 
