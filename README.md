@@ -74,12 +74,13 @@ mismatch samples; a transition moves at most 0.81 LSB). The eight dc_sweep codes
 41, 76, 110, 144, 179, 213, 247 for 0.32, 0.40, ... 0.88 V (ideal 8, 42, 76, 111, 145, 179,
 213, 247); the model's: 8 42 76 110 144 179 213 247.
 
-Longer runs outside CI, each recorded with its generator, all taken with the earlier 200 fF
-capacitor sets (doc/failures.md F33) and not run again since: the compensation sweep
+Longer runs outside CI, each recorded with its generator: the model's long records on
+3d9c0de (doc/model_records.md, `make model_records`: no missing code on any of 90 samples,
+largest DNL 0.48 LSB, SNDR least 47.35 dB at ff_hot, as in CI); and, taken with the earlier
+200 fF capacitor sets (doc/failures.md F33) and not run again since, the compensation sweep
 (doc/settling_vs_cc.csv, doc/img/settling_vs_cc.png), the corner crossings
-(doc/corner_crossings.md: every row met), the whole converter with mismatch
-(doc/mismatch_dc.md: inl 0.571 LSB on four samples, offset -3 to 0 LSB) and the model's long
-records (doc/model_records.md: no missing code on any of 90 samples, largest DNL 0.62 LSB).
+(doc/corner_crossings.md: every row met) and the whole converter with mismatch
+(doc/mismatch_dc.md: inl 0.571 LSB on four samples, offset -3 to 0 LSB).
 
 Time of each bench run in that run (design review R9; scripts/bench_times.py, wall time of
 single-threaded runs, eight at a time on eight cores, nothing else running), in minutes, all corners and

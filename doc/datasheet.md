@@ -136,7 +136,8 @@ codes over the 30 samples, a long spectrum) are in doc/model_records.md.
 - Settling time and first overshoot against Cc at each corner (`make cc_sweep`,
   doc/settling_vs_cc.csv; taken with the earlier 200 fF sets, before the 340 fF sets of
   doc/failures.md F33, and not run again since): ![settling vs Cc](img/settling_vs_cc.png)
-- The model's spectrum at the worst corner: ![spectrum](img/model_spectrum.png)
+- The model's spectrum at the worst corner, ff_hot sample 7 (`make model_records` on 3d9c0de,
+  doc/model_records.md): ![spectrum](img/model_spectrum.png)
 - The two layouts: ![op-amp](img/layout_opamp.png) ![capacitor array](img/layout_caps.png)
 
 ## Changes from the published design
