@@ -5,11 +5,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.getcwd())
-from pufcyc.frames import codes_at_valid, ideal_code  # noqa: E402
+from pufcyc.frames import DC_INPUTS as VINS, codes_at_valid, ideal_code  # noqa: E402
 from pufcyc.rawfile import read_plot  # noqa: E402
-
-# inputs, one frame each
-VINS = np.round(0.32 + 0.08 * np.arange(8), 2)
 
 plot = read_plot(os.path.join(os.environ["SIGNOFF_DIR"], "dc_sweep.raw"))
 vdd = float(os.environ["SIGNOFF_VDD"])

@@ -38,12 +38,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from pufcyc import model  # noqa: E402
-from pufcyc.frames import codes_at_valid  # noqa: E402
+from pufcyc.frames import DC_INPUTS as DC_VINS, codes_at_valid  # noqa: E402
 from pufcyc.rawfile import read_plot  # noqa: E402
 from pufcyc.settling import settling_time  # noqa: E402
 
-SINE_N, SINE_CYCLES = 4096, 2039          # 199.1 kHz at 400 kS/s: D1's early decision is widest
-DC_VINS = np.round(0.32 + 0.08 * np.arange(8), 2)
 EDGES = (50e-9, 300e-9, 550e-9, 800e-9, 1050e-9)   # model_step: clock edges (the operating
 END = 1300e-9                                       # point is the settled reset), and its end
 # Noise: a current into the summing node charges Cf only over one step (the tops are refreshed at
@@ -403,11 +401,9 @@ def main():
         diff = model.worst(np.abs(md_codes - tr_codes), "max")
         print(f"code_diff_lsb = {diff:g}")
     else:
-        x = model.coherent_sine(SINE_N, SINE_CYCLES)
-        x_d1 = model.coherent_sine(SINE_N, SINE_CYCLES, delay=model.T_CMP)
-        codes = model.convert(x, p, rng_for_sample(), x_d1)
-        print(f"sine: -1 dBFS, {SINE_CYCLES} cycles in {SINE_N} samples, no window")
-        print(f"sndr_db = {model.sndr_db(codes, SINE_CYCLES):.4f}")
+        codes = model.sine_codes(p, rng_for_sample())
+        print(f"sine: -1 dBFS, {model.SINE_CYCLES} cycles in {model.SINE_N} samples, no window")
+        print(f"sndr_db = {model.sndr_db(codes, model.SINE_CYCLES):.4f}")
         r1_check(fig, p)
     print(f"time: {time.monotonic() - t_start:.1f} s")
 

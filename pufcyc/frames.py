@@ -6,6 +6,10 @@ import numpy as np
 from .rawfile import Plot
 
 
+# the eight DC inputs of benches/dc_sweep.sp, one frame each (V)
+DC_INPUTS = np.round(0.32 + 0.08 * np.arange(8), 2)
+
+
 def crossings(t: np.ndarray, v: np.ndarray, level: float) -> tuple[np.ndarray, np.ndarray]:
     """(rising, falling) times at which v crosses level, linearly interpolated.
 

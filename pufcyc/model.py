@@ -41,6 +41,7 @@ T_CHAIN = 6e-9                           # edge to amplify switches closed (budg
 K_B = 1.380649e-23
 STEPS = 8
 SEED = 4096                              # noise seed; a mismatch sample adds its own
+SINE_N, SINE_CYCLES = 4096, 2039         # the bench's record: 199.1 kHz, where D1's early decision is widest
 
 
 class FigureError(ValueError):
@@ -100,6 +101,12 @@ class Params:
                 raise FigureError(f"parameter {name} must be positive: {getattr(self, name)!r}")
         if not self.vtl < self.vth:
             raise FigureError(f"lower trip level {self.vtl} is not below the upper {self.vth}")
+
+    # the printed figures that from_figures reads
+    FIGURES = ("temp_c", "cs_cf_a_pct", "cs_cf_b_pct", "csum_a_ff", "csum_b_ff", "tap_n_v",
+               "ofs_n_mv", "tap_p_v", "ofs_p_mv", "a0_db", "beta", "tau_ns", "sr_up_v_per_us",
+               "sr_dn_v_per_us", "ofs_first_mv", "ofs_a_mv", "ofs_b_mv", "ref_k_mv_per_v",
+               "noise_amp_uv_rms")
 
     @classmethod
     def from_figures(cls, fig: dict[str, float]) -> "Params":
@@ -229,6 +236,13 @@ def coherent_sine(n: int, cycles: int, dbfs: float = -1.0, delay: float = 0.0,
     amp = FULL_SCALE / 2 * 10 ** (dbfs / 20)
     t = np.arange(n) / fs - delay
     return VR1 + amp * np.sin(2 * np.pi * cycles * fs / n * t + 0.1)
+
+
+def sine_codes(p: Params, rng: np.random.Generator | None, n: int = SINE_N,
+               cycles: int = SINE_CYCLES) -> np.ndarray:
+    """Codes of a -1 dBFS coherent sine, D1 decided on VIN T_CMP before each sampling instant."""
+    x = coherent_sine(n, cycles)
+    return convert(x, p, rng, coherent_sine(n, cycles, delay=T_CMP))
 
 
 def sndr_db(x, cycles: int) -> float:

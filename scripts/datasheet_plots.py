@@ -16,7 +16,7 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from pufcyc.frames import ideal_code  # noqa: E402
+from pufcyc.frames import DC_INPUTS as VINS, ideal_code  # noqa: E402
 from pufcyc.rawfile import read_plot  # noqa: E402
 from pufcyc.settling import settling_time  # noqa: E402
 
@@ -24,7 +24,6 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 # marker and size a corner: equal codes at two corners stay visible
 MARKS = {"tt": ("o", 7), "ss_cold": ("s", 4.5), "ff_hot": ("^", 3)}
-VINS = np.round(0.32 + 0.08 * np.arange(8), 2)          # as benches/dc_sweep.sp
 INL_MAX = 2.0                                           # row dc_linearity, LSB
 # name, amplify edge (s), as benches/settle_post.py
 STEPS = (("0.3 \u2192 0.9 V", 1.25e-6), ("0.9 \u2192 0.3 V", 1.75e-6), ("0.3 \u2192 0.6 V", 2.5e-6))

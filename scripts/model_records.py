@@ -34,10 +34,7 @@ sys.path.insert(0, str(ROOT))
 from pufcyc import model  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
-NAMES = ("temp_c", "cs_cf_a_pct", "cs_cf_b_pct", "csum_a_ff", "csum_b_ff", "tap_n_v", "ofs_n_mv",
-         "tap_p_v", "ofs_p_mv", "a0_db", "beta", "tau_ns", "sr_up_v_per_us", "sr_dn_v_per_us",
-         "ofs_first_mv", "ofs_a_mv", "ofs_b_mv", "ref_k_mv_per_v", "noise_amp_uv_rms")
-SINE_N, SINE_CYCLES = 4096, 2039          # the bench's record
+SINE_N, SINE_CYCLES = model.SINE_N, model.SINE_CYCLES   # the bench's record
 LONG_N, LONG_CYCLES = 65536, 32623        # 199.1 kHz, as the bench's
 RAMP_PER_CODE = 128
 ROW, STRETCH = 45.0, 47.0                 # rows sndr and sndr_stretch (dB)
@@ -73,7 +70,7 @@ def read_samples(corner: str, out: Path) -> tuple[list[Sample], list[str]]:
             continue
         text = log.read_text()
         try:
-            fig = model.read_figures(text, NAMES)
+            fig = model.read_figures(text, model.Params.FIGURES)
             printed = model.read_figures(text, ["sndr_db", "ofs60_shift_lsb", "ofs60_lost_codes"])
             seed = re.search(r"^noise seed: \[(\d+), (\d+)\]$", text, re.M)
             if not seed:
@@ -83,12 +80,6 @@ def read_samples(corner: str, out: Path) -> tuple[list[Sample], list[str]]:
         except model.FigureError as exc:
             bad.append(f"{corner} {log.parent.name}: {exc}")
     return found, bad
-
-
-def sine_codes(p, seed, n, cycles):
-    x = model.coherent_sine(n, cycles)
-    x_d1 = model.coherent_sine(n, cycles, delay=model.T_CMP)
-    return model.convert(x, p, np.random.default_rng(seed), x_d1)
 
 
 def ramp(p, rng):
@@ -127,13 +118,11 @@ def error_terms(p: model.Params, seed) -> list[tuple[str, float, float]]:
         ("op-amp noise off (kT/C kept)", dataclasses.replace(p, vn_amp=0.0)),
         ("every term ideal but the sampled noise", ideal),
     ]
-    x = model.coherent_sine(SINE_N, SINE_CYCLES)
-    x_d1 = model.coherent_sine(SINE_N, SINE_CYCLES, delay=model.T_CMP)
     out = []
     for label, q in cases:
-        noisy = model.convert(x, q, np.random.default_rng(seed), x_d1)
+        noisy = model.sine_codes(q, np.random.default_rng(seed))
         out.append((label, model.sndr_db(noisy, SINE_CYCLES),
-                    model.sndr_db(model.convert(x, q, None, x_d1), SINE_CYCLES)))
+                    model.sndr_db(model.sine_codes(q, None), SINE_CYCLES)))
     return out
 
 
@@ -203,7 +192,7 @@ def main():
     minutes = (out / "minutes.txt").read_text().strip() if (out / "minutes.txt").exists() else "?"
     mismatch = []
     for s in samples:
-        s.sndr = model.sndr_db(sine_codes(s.p, s.seed, SINE_N, SINE_CYCLES), SINE_CYCLES)
+        s.sndr = model.sndr_db(model.sine_codes(s.p, np.random.default_rng(s.seed)), SINE_CYCLES)
         if abs(s.sndr - s.printed["sndr_db"]) > 1e-3:
             mismatch.append(f"{s.corner} {s.name}: {s.sndr:.4f} dB here, {s.printed['sndr_db']} "
                             "printed")
@@ -252,7 +241,7 @@ def main():
 
     if samples:
         worst = min(samples, key=lambda s: s.sndr)
-        codes = sine_codes(worst.p, worst.seed, LONG_N, LONG_CYCLES)
+        codes = model.sine_codes(worst.p, np.random.default_rng(worst.seed), LONG_N, LONG_CYCLES)
         sndr_long = model.sndr_db(codes, LONG_CYCLES)
         db = spectrum(codes)
         sig = db[LONG_CYCLES]
