@@ -1,26 +1,11 @@
-"""Pufcyc model bench: block figures at signoff's corner and seed, then the model.
+"""Pufcyc model bench
 
     python3 benches/model.py          bench model: SNDR of a -1 dBFS coherent sine
     python3 benches/model.py --dc     bench model_dc: dc_sweep's eight inputs, model against transistors
 
-Each deck here includes $SIGNOFF_HEADER (models, corner, temperature, mismatch seed) and
-$SIGNOFF_NETLIST (the configured cells: extracted op-amp and capacitor array):
-- benches/cmp_offset.sp as it is: each comparator's in-circuit trip level and its ladder tap;
-- benches/caps_ratio.sp as it is: Cs/Cf of each set, Cs of set A, (Cs + Cf) of A against B;
-- model_amp.sp: set A amplifying (D = -1), set B sampling OUT, the real switches, comparators
-  and wiring on OUT: op-amp DC gain at OUT 0.3, 0.6, 0.9 V (the least is used), feedback factor
-  at 1 MHz, .noise of the closed loop at OUT integrated from 100 Hz (the bin of a 4096-sample
-  record) to 10 GHz;
-- model_step.sp: six clocks of the same stage, switch gates driven in the order of clkgen's
-  chain: reset, up step 0.3 -> 0.9 V (set A, D = -1 at Vs = 0.6 V), hold at 0.9 V (set B,
-  D = +1), down step 0.9 -> 0.3 V (set A, Vs = VR0), reset, 0.3 -> 0.6 V (set A, D = 0): slew
-  rates, time constant, each step's offset at OUT, and k, the first step's error per volt of
-  VR(D) - Vs (from its two steps after reset).
-model_amp and model_step drive the stage through the converter benches' own sources
-(benches/lib/sources.spice: references of 200 Ohm and 20 pF, the input's 1 kOhm and 10 pF).
-The capacitor array is the first instance of every deck that holds it, so that each draws the
-mismatch of caps_ratio.sp at the same seed (ngspice draws in instance order).
-Anything that fails, is missing or does not parse ends the run with an error.
+Every deck includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST. The capacitor array is the first
+instance of every deck that holds it, so that each draws the mismatch of caps_ratio.sp at the
+same seed (ngspice draws in instance order).
 """
 from __future__ import annotations
 
@@ -109,7 +94,8 @@ def project_deck(rel: str) -> str:
     return with_header(lines[0], lines[1:-1] if lines[-1].strip() == "" else lines[1:])
 
 
-# ---- the stage around the op-amp, as cells/pufcyc_core.spice wires it ----
+# ---- the stage around the op-amp, as cells/pufcyc_core.spice wires it, through the converter
+# benches' own sources (benches/lib/sources.spice) ----
 
 PHASES = ("TA0 TAI AIN AIN_B ACO ACO_B AFO AFO_B AR0 AR1 AR1_B AR2_B TB0 TBI BCO BCO_B BFO BFO_B "
           "BR0 BR1 BR1_B BR2_B RS MIN MIN_B MOU MOU_B").split()
@@ -174,6 +160,8 @@ def stage(vin: str, gates: list[str]) -> list[str]:
 
 
 def amp_deck() -> str:
+    """Set A amplifying (D = -1), set B sampling OUT: op-amp DC gain at OUT 0.3, 0.6, 0.9 V (the
+    least is used), feedback factor at 1 MHz, .noise of the closed loop at OUT."""
     on = switches(ampa=1, da=-1)
     gates = [f"v{p.lower()} {p.lower()} 0 {'{vdd}' if gate_level(p, on) else 0}" for p in PHASES]
     body = stage("vin  vins 0 0.6", gates) + [
@@ -216,8 +204,9 @@ def pwl(points: list[tuple[float, float]]) -> str:
 
 
 def step_deck() -> str:
-    """Reset (A samples 0.6 V); A D=-1 (up); B D=+1 with A sampling 0.3 V; A D=-1 (down); reset
-    (A samples 0.6 V); A D=0."""
+    """Six clocks, gates in the order of clkgen's chain: reset (A samples 0.6 V); A D=-1 (up);
+    B D=+1 with A sampling 0.3 V; A D=-1 (down); reset (A samples 0.6 V); A D=0. Gives slew
+    rates, time constant, each step's offset at OUT, and k (from the two steps after reset)."""
     clocks = [switches(smp=1, rst=1), switches(ampa=1, da=-1), switches(smp=1, ampb=1, db=1),
               switches(ampa=1, da=-1), switches(smp=1, rst=1), switches(ampa=1, da=0)]
     vdd = float(env("SIGNOFF_VDD"))
@@ -315,6 +304,8 @@ def step_figures(raw: Path, fig: dict[str, float]) -> dict[str, float]:
 
 
 def parameters() -> tuple[model.Params, dict[str, float]]:
+    """cmp_offset.sp and caps_ratio.sp as they are (trip levels and taps; ratios), then
+    model_amp and model_step. Anything that fails or does not parse ends the run."""
     fig = {"temp_c": float(env("SIGNOFF_TEMP"))}
     fig |= cmp_figures(ngspice("cmp_offset", project_deck("benches/cmp_offset.sp")))
     fig |= caps_figures(ngspice("caps_ratio", project_deck("benches/caps_ratio.sp")))

@@ -1,19 +1,7 @@
 #!/usr/bin/env python3
-"""Pufcyc model records: the model's longer runs, outside CI.
+"""Pufcyc model records, outside CI
 
     python scripts/model_records.py [--config signoff/pufcyc.toml] [--samples 30] [-j 2]
-
-At each corner `signoff sim CONFIG model --corner C --samples N -j J` runs the model bench on N
-mismatch samples. Each sample's parameters are read back from its log (benches/model.py prints
-them all, with its noise seed), and the model runs again here on each:
-- the bench's own record (4096 samples): its SNDR must equal the printed sndr_db, which shows
-  that the parameters were read back whole;
-- a ramp of 128 points a code, noise on: the histogram's DNL and missing codes;
-- the same ramp with noise off: missing codes.
-At the worst corner (least SNDR), on its worst sample: a long record (65536 samples) and its
-spectrum (doc/img/model_spectrum.png), and the SNDR with each of the model's error terms made
-ideal in turn. Writes doc/model_records.md, failures too; a run or figure that is missing, or an
-SNDR that does not match, exits non-zero after writing it.
 """
 from __future__ import annotations
 
@@ -162,6 +150,10 @@ def git_head() -> str:
 
 
 def main():
+    """signoff sim of the model bench at each corner; each sample's parameters read back from its
+    log; its record's SNDR must equal the printed sndr_db; a ramp (noise on and off) for DNL and
+    missing codes; at the worst sample a long spectrum and the SNDR with each error term made
+    ideal. Writes doc/model_records.md, failures too, and exits non-zero on any of them."""
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--config", default="signoff/pufcyc.toml")
     ap.add_argument("--samples", type=int, default=30)
