@@ -15,17 +15,19 @@ XRB VDD NR VSS rppd w=1u l=110u
 * core, NMOS side: self-cascode (lower 1 x 5 um, upper 4 x 0.5 um, one gate): the long lower
 * device runs in strong inversion (gm/Id about 8 against about 30 at 1 x 1 um), so its
 * threshold mismatch moves the loop a quarter as much; L = 5 um, not longer, for speed: at
-* L = 7 um VBP was ready only after 0.2-0.24 us, at L = 20 um after 1.4 us
-XMN2B VBN VBN X2 VSS sg13_lv_nmos w=4u l=0.5u
-XMN2A X2 VBN VSSI VSS sg13_lv_nmos w=1u l=5u
-XMN1B VBPC VBN X1 VSS sg13_lv_nmos w=4u l=0.5u
-XMN1A X1 VBN VSSI VSS sg13_lv_nmos w=1u l=5u
+* L = 7 um VBP was ready only after 0.2-0.24 us, at L = 20 um after 1.4 us. ng = 2: every
+* device in two equal fingers (0.5 / 5 um lower, 2 / 0.5 um upper), so that the layout's
+* common-centroid row holds two of each of XMN1 and XMN2 and four of XMNO
+XMN2B VBN VBN X2 VSS sg13_lv_nmos w=4u l=0.5u ng=2
+XMN2A X2 VBN VSSI VSS sg13_lv_nmos w=1u l=5u ng=2
+XMN1B VBPC VBN X1 VSS sg13_lv_nmos w=4u l=0.5u ng=2
+XMN1A X1 VBN VSSI VSS sg13_lv_nmos w=1u l=5u ng=2
 * output branch: two core units (about 5 uA at tt) into its own VBP diode, outside the core's
 * loop: its 1/gm is about 10 ns on the op-amp's gates, so Cgd kicks on VBP recover fast (on
 * the core's diode: about 55 ns, and a 3 mV tail on the settling step). Two units, not four,
 * keep the bias within 30 uA at ff_hot and VBN's load light
-XMNOB VBP VBN XO VSS sg13_lv_nmos w=4u l=0.5u m=2
-XMNOA XO VBN VSSI VSS sg13_lv_nmos w=1u l=5u m=2
+XMNOB VBP VBN XO VSS sg13_lv_nmos w=4u l=0.5u ng=2 m=2
+XMNOA XO VBN VSSI VSS sg13_lv_nmos w=1u l=5u ng=2 m=2
 * VBP diode, four 6 / 1 um units (M5 and M7 are 12.5 / 1 um units): op-amp about 80 uA at
 * ss_cold, 175 uA at ff_hot. Low-power mode (a later port LP) will widen this diode fourfold,
 * 12 more units through a PMOS switch at their source, so that the core and the NMOS mirrors
