@@ -22,6 +22,11 @@ O_NETS = ["tai", "ain", "ain_b", "aco", "aco_b", "afo", "afo_b", "ar0", "ar1", "
 MUX_NETS = ["min", "min_b", "mou", "mou_b"]
 STATIC = ["bfo", "bfo_b"]   # on throughout, no chain
 WINDOW = 20e-9          # a chain must end within this time of its edge
+# the digit each set registers at the edge that starts its amplify clock, as benches/phases.sp
+# drives QH and QL: edge (s) -> (set, D); at every other edge both sets' DAC switches are off
+DIGITS = {1775e-9: ("a", 1), 2025e-9: ("b", 0), 2275e-9: ("a", -1), 2525e-9: ("b", 1),
+          2775e-9: ("a", 0), 3025e-9: ("b", -1), 3275e-9: ("a", 1), 3525e-9: ("b", 0)}
+DAC_CHECK = 100e-9      # the DAC switches are read this long after their edge
 STEP = 2e-12            # grid for the mux's on and off times
 
 
@@ -50,7 +55,8 @@ def longest_run(mask, step):
 
 
 def judge(wave):
-    """Chain figures of one run: (min_gap, max_gap, max_chain, violations, float, overlap, edges)."""
+    """Figures of one run: (min_gap, max_gap, max_chain, violations, float, overlap, edges,
+    digit errors)."""
     t = wave["time"]
     vdd = max(wave["clk"])
     half = vdd / 2
@@ -129,7 +135,31 @@ def judge(wave):
     # both mux TGs off while EN is high (CIN floats), or both on (VIN shorted to OUT)
     mux_float = longest_run(~on_in & ~on_out, STEP)
     mux_overlap = longest_run(on_in & on_out, STEP)
-    return min_gap, max_gap, max_chain, violations, mux_float, mux_overlap, len(edges)
+    return (min_gap, max_gap, max_chain, violations, mux_float, mux_overlap, len(edges),
+            digit_errors(wave, edges, half))
+
+
+def digit_errors(wave, edges, half):
+    """Edges whose DAC switches, 100 ns on, are not the one of the registered digit (or none)."""
+    t = wave["time"]
+    errors = 0
+    for e in edges:
+        if e + DAC_CHECK > t[-1]:
+            continue
+        want = next((v for k, v in DIGITS.items() if abs(k - e) < 2e-9), None)
+        for s in ("a", "b"):
+            def at(n):
+                return float(np.interp(e + DAC_CHECK, t, wave[n]))
+            on = {-1: at(s + "r0") > half, 0: at(s + "r1") > half and at(s + "r1_b") < half,
+                  1: at(s + "r2_b") < half}
+            closed = [d for d, v in on.items() if v]
+            expect = [want[1]] if want and want[0] == s else []
+            if closed != expect:
+                errors += 1
+                if os.environ.get("PHASES_VERBOSE"):
+                    print("edge %.1f ns: set %s DAC %s, digit %s" % (e * 1e9, s, closed, expect),
+                          file=sys.stderr)
+    return errors
 
 
 def main():
@@ -158,6 +188,7 @@ def main():
     print("mux_float_ns = %.4f" % (max(r[4] for r in runs) * 1e9))
     print("mux_overlap_ns = %.4f" % (max(r[5] for r in runs) * 1e9))
     print("edges = %d" % sum(r[6] for r in runs))
+    print("digit_errors = %d" % sum(r[7] for r in runs))
     return 0
 
 

@@ -1,6 +1,6 @@
 Pufcyc phases: the clock generator's chain over a frame
-* td: the controls' delay after their edge, 0.05-1.5 ns (second review, hold race: a flop
-* gives 0.13-0.39 ns)
+* td: the controls' delay after CLK falling, and QH and QL's after their 10 ns, 0.05-20 ns
+* (a flop gives 0.13-0.39 ns; the chip's clock skew and routes add to it, review R13)
 .param td=0.05n
 vdd  vdd 0 {vdd}
 * 4 MHz, rising edges at 25 ns + k x 250 ns, 0.2 ns edges
@@ -8,12 +8,10 @@ vclk clk 0 pulse(0 {vdd} 24.9n 0.2n 0.2n 124.8n 250n)
 * sleep for edges 0-1 (CLK running); high from 425 ns, 100 ns before the first wait clock
 * e0 (k = 2)
 ven  en  0 pwl(0 0 424.9n 0 425.1n {vdd})
-* controls as the sequencer makes them, each td after its edge: SMP, RST, AMPA, AMPB and CMPEN
-* at the CLK falling edge before their clock (first with EN high: 650 ns), the digits at the
-* rising edge where their set starts amplifying
+* controls as the sequencer makes them, each td after the CLK falling edge before their clock
+* (first with EN high: 650 ns): SMP, RST, AMPA, AMPB and CMPEN
 *   k = 3..5 wait: SMP RST       k = 6 clock 0: SMP RST CMPEN
-*   k = 7..14 clocks 1..8: AMPA (odd) / AMPB (even) with CMPEN; digits A +1, B 0, A -1,
-*             B +1, A 0, B -1, A +1, B 0 (every DAC switch of both sets is used)
+*   k = 7..14 clocks 1..8: AMPA (odd) / AMPB (even) with CMPEN
 *   k = 15 clock 9: SMP RST      k = 16 clock 0 of the next frame
 vsmp smp 0 pwl(0 0 {650n+td} 0 {650.2n+td} {vdd} {1650n+td} {vdd} {1650.2n+td} 0
 + {3650n+td} 0 {3650.2n+td} {vdd})
@@ -29,14 +27,16 @@ vampb ampb 0 pwl(0 0 {1900n+td} 0 {1900.2n+td} {vdd} {2150n+td} {vdd} {2150.2n+t
 + {2400n+td} 0 {2400.2n+td} {vdd} {2650n+td} {vdd} {2650.2n+td} 0
 + {2900n+td} 0 {2900.2n+td} {vdd} {3150n+td} {vdd} {3150.2n+td} 0
 + {3400n+td} 0 {3400.2n+td} {vdd} {3650n+td} {vdd} {3650.2n+td} 0)
-vda0 da0 0 pwl(0 0 {2275n+td} 0 {2275.2n+td} {vdd} {2775n+td} {vdd} {2775.2n+td} 0)
-vda1 da1 0 pwl(0 0 {2775n+td} 0 {2775.2n+td} {vdd} {3275n+td} {vdd} {3275.2n+td} 0)
-vda2 da2 0 pwl(0 0 {1775n+td} 0 {1775.2n+td} {vdd} {2275n+td} {vdd} {2275.2n+td} 0
-+ {3275n+td} 0 {3275.2n+td} {vdd})
-vdb0 db0 0 pwl(0 0 {3025n+td} 0 {3025.2n+td} {vdd} {3525n+td} {vdd} {3525.2n+td} 0)
-vdb1 db1 0 pwl(0 0 {2025n+td} 0 {2025.2n+td} {vdd} {2525n+td} {vdd} {2525.2n+td} 0
-+ {3525n+td} 0 {3525.2n+td} {vdd})
-vdb2 db2 0 pwl(0 0 {2525n+td} 0 {2525.2n+td} {vdd} {3025n+td} {vdd} {3025.2n+td} 0)
+* QH and QL as the comparators' hold latches give them, 10 ns + td after CLK falling, for the
+* digit each set registers at the next rising edge: A +1 (QH QL = 11), B 0 (01), A -1 (00),
+* B +1, A 0, B -1, A +1, B 0 for clocks 1..8 (every DAC switch of both sets is used); a wrong
+* or late digit shows on the DAC switches (benches/phases.py, digit_errors)
+vqh qh 0 pwl(0 0 {1660n+td} 0 {1660.2n+td} {vdd} {1910n+td} {vdd} {1910.2n+td} 0
++ {2410n+td} 0 {2410.2n+td} {vdd} {2660n+td} {vdd} {2660.2n+td} 0
++ {3160n+td} 0 {3160.2n+td} {vdd} {3410n+td} {vdd} {3410.2n+td} 0)
+vql ql 0 pwl(0 0 {1660n+td} 0 {1660.2n+td} {vdd} {2160n+td} {vdd} {2160.2n+td} 0
++ {2410n+td} 0 {2410.2n+td} {vdd} {2910n+td} {vdd} {2910.2n+td} 0
++ {3160n+td} 0 {3160.2n+td} {vdd})
 * signal levels of the switch loads: VIN = OUT = INN = 0.6 V, references at their levels
 vsig sig 0 0.6
 vr0  vr0 0 0.3
@@ -45,7 +45,7 @@ vr2  vr2 0 0.9
 * the two comparators' clock inputs, about 40 fF
 ccclk cclk 0 40f
 * clkgen into the real gate loads: the switch cell and the capacitor array
-xclk vdd 0 clk en smp ampa ampb rst da0 da1 da2 db0 db1 db2 cmpen
+xclk vdd 0 clk en smp ampa ampb rst qh ql cmpen
 + ta0 tai ain ain_b aco aco_b afo afo_b ar0 ar1 ar1_b ar2_b tb0 tbi bco bco_b bfo bfo_b
 + br0 br1 br1_b br2_b rs min min_b mou mou_b cclk pufcyc_clkgen
 xsw vdd 0 sig sig sig cin vr0 vr1 vr2 atop acs acf btop bcs bcf
@@ -65,7 +65,7 @@ set wr_singlescale
 set wr_vecnames
 set k = 0
 * the frame once for each td; run N to phases_N.dat, whose worst benches/phases.py prints
-foreach tdv 0.05n 0.25n 0.5n 1n 1.5n
+foreach tdv 0.05n 0.5n 1.5n 5n 20n
   alterparam td = $tdv
   reset
   * step limit 2 ns: 5 and 10 ns stop on cclk at ss_cold (doc/failures.md F34)

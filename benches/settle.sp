@@ -15,8 +15,7 @@ ven  en 0 pwl(0 0 0.15u 0 0.1505u {vdd})
 vin  vins 0 pwl(0 0.6 1.3u 0.6 1.305u 0.3 1.8u 0.3 1.805u 0.6)
 xvs  vins vin 0 pufcyc_vsrc
 * the controls the sequencer would give (CLK rising edges at k x 250 ns): SMP, AMPA, AMPB, RST
-* at the CLK falling edge before their clock, the digits at the rising edge, each 0.26 ns late
-* (a flop); comparators idle
+* at the CLK falling edge before their clock, each 0.26 ns late (a flop)
 *   clocks 0-3 (0.25-1.25 us): op-amp reset, set A samples VIN = 0.6 V
 *   clock 4: A amplifies with D = -1: OUT 0.3 -> 0.9 V (step "up"); B samples OUT
 *   clock 5: B amplifies with D = +1 (OUT stays 0.9 V); A samples VIN = 0.3 V
@@ -28,15 +27,15 @@ vsmp   smp 0 pwl(0 0 125.26n 0 125.46n {vdd} 1125.26n {vdd} 1125.46n 0 1375.26n 
 vampa  ampa 0 pwl(0 0 1125.26n 0 1125.46n {vdd} 1375.26n {vdd} 1375.46n 0 1625.26n 0 1625.46n {vdd} 1875.26n {vdd} 1875.46n 0 2375.26n 0 2375.46n {vdd} 2625.26n {vdd} 2625.46n 0)
 vampb  ampb 0 pwl(0 0 1375.26n 0 1375.46n {vdd} 1625.26n {vdd} 1625.46n 0)
 vrst   rst 0 pwl(0 0 125.26n 0 125.46n {vdd} 1125.26n {vdd} 1125.46n 0 1875.26n 0 1875.46n {vdd} 2375.26n {vdd} 2375.46n 0 2625.26n 0 2625.46n {vdd})
-vda0   da0 0 pwl(0 0 1250.26n 0 1250.46n {vdd} 2500.26n {vdd} 2500.46n 0)
-vda1   da1 0 pwl(0 0 2500.26n 0 2500.46n {vdd})
-vda2   da2 0 pwl(0 0)
-vdb0   db0 0 pwl(0 0)
-vdb1   db1 0 pwl(0 0)
-vdb2   db2 0 pwl(0 0 1500.26n 0 1500.46n {vdd})
+* the digits: clkgen registers QH and QL at the edge where a set starts amplifying; the
+* comparators stay idle (CMPEN low) and their outputs are driven here, as their hold latches
+* would give them about 10 ns after CLK falling: D = -1 (QH QL = 00) for clock 4, +1 (11) for
+* clock 5, -1 for clock 6, 0 (01) for clock 9
+vqh    qh 0 pwl(0 0 1385n 0 1385.2n {vdd} 1635n {vdd} 1635.2n 0)
+vql    ql 0 pwl(0 0 1385n 0 1385.2n {vdd} 1635n {vdd} 1635.2n 0 2385n 0 2385.2n {vdd})
 * the analog core: op-amp, bias, capacitor sets, switches, clkgen; comparators and ladder
 * load OUT as in use
-xcore vdd 0 en clk vin vr0 vr1 vr2 smp ampa ampb rst da0 da1 da2 db0 db1 db2 cmpen qh ql
+xcore vdd 0 en clk vin vr0 vr1 vr2 smp ampa ampb rst cmpen qh ql
 + pufcyc_core
 .option method=gear reltol=1e-4
 .control

@@ -1,5 +1,5 @@
 * Pufcyc clock generator
-.subckt pufcyc_clkgen VDD VSS CLK EN SMP AMPA AMPB RST DA0 DA1 DA2 DB0 DB1 DB2 CMPEN
+.subckt pufcyc_clkgen VDD VSS CLK EN SMP AMPA AMPB RST QH QL CMPEN
 + TA0 TAI AIN AIN_B ACO ACO_B AFO AFO_B AR0 AR1 AR1_B AR2_B TB0 TBI BCO BCO_B BFO BFO_B
 + BR0 BR1 BR1_B BR2_B RS MIN MIN_B MOU MOU_B CCLK
 
@@ -85,6 +85,48 @@ XCEBP CEB LC VDDG VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XCEBN CEB LC VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XLCKP LC CEB VDDG VDD sg13_lv_pmos w=0.15u l=1u ng=1
 XLCKN LC CEB VSS  VSS sg13_lv_nmos w=0.15u l=1u ng=1
+* --- digit registers (design review R13): each set takes QH and QL in the BO window of the
+* edge where it starts amplifying (GA = BO & AMPA, GB = BO & AMPB), and holds them while the
+* other set amplifies. QH and QL are stable from about 10 ns after CLK falling (each
+* comparator's hold latch), so no digit crosses the core's edge; latches as above ---
+XGAP1 GA_B BO   VDDG VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XGAP2 GA_B AMPA VDDG VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XGAN1 GA_B BO   GAM  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XGAN2 GAM  AMPA VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XGAIP GA GA_B VDDG VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XGAIN GA GA_B VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XGBP1 GB_B BO   VDDG VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XGBP2 GB_B AMPB VDDG VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XGBN1 GB_B BO   GBM  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XGBN2 GBM  AMPB VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XGBIP GB GB_B VDDG VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XGBIN GB GB_B VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* set A: HA = QH, LA = QL at that edge
+XQHAN  HA  GA   QH VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XQHAP  HA  GA_B QH VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XQHABP HAB HA VDDG VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XQHABN HAB HA VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XQHAKP HA HAB VDDG VDD sg13_lv_pmos w=0.15u l=1u ng=1
+XQHAKN HA HAB VSS  VSS sg13_lv_nmos w=0.15u l=1u ng=1
+XQLAN  LA  GA   QL VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XQLAP  LA  GA_B QL VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XQLABP LAB LA VDDG VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XQLABN LAB LA VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XQLAKP LA LAB VDDG VDD sg13_lv_pmos w=0.15u l=1u ng=1
+XQLAKN LA LAB VSS  VSS sg13_lv_nmos w=0.15u l=1u ng=1
+* set B: HB = QH, LB = QL at that edge
+XQHBN  HB  GB   QH VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XQHBP  HB  GB_B QH VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XQHBBP HBB HB VDDG VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XQHBBN HBB HB VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XQHBKP HB HBB VDDG VDD sg13_lv_pmos w=0.15u l=1u ng=1
+XQHBKN HB HBB VSS  VSS sg13_lv_nmos w=0.15u l=1u ng=1
+XQLBN  LB  GB   QL VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XQLBP  LB  GB_B QL VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XQLBBP LBB LB VDDG VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XQLBBN LBB LB VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XQLBKP LB LBB VDDG VDD sg13_lv_pmos w=0.15u l=1u ng=1
+XQLBKN LB LBB VSS  VSS sg13_lv_nmos w=0.15u l=1u ng=1
 
 * ================= drivers (ungated VDD, forced by EN) =================
 * Opening (an NMOS gate falling) is one 0.5-1 um NMOS, closing a PMOS stack; 10-90 % at
@@ -150,41 +192,50 @@ XACON1 ACO_B AFO ACOM VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XACON2 ACOM  AAB VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XACOIP ACO ACO_B VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XACOIN ACO ACO_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-* DAC of set A from TAI (= AMPA & !BO): AR0 = TAI & DA0, AR1 = TAI & DA1, AR2_B = !(TAI & DA2);
-* the digits may change after the edge, while TAI is still off
+* DAC of set A from TAI (= AMPA & !BO) and its digit register: D = +1 if HA, -1 if not LA,
+* else 0, decoded one-hot whatever QH and QL hold: AR2_B = !(TAI & HA),
+* AR1 = TAI & !HA & LA, AR0 = TAI & !HA & !LA. The register loads while TAI is still off
 XA0P1 A0N TAI VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XA0P2 A0N DA0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XA0N1 A0N TAI A0M VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XA0N2 A0M DA0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XA0P2 A0N HAB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XA0P3 A0N LAB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XA0N1 A0N TAI A0M VSS sg13_lv_nmos w=0.75u l=0.13u ng=1
+XA0N2 A0M HAB A0L VSS sg13_lv_nmos w=0.75u l=0.13u ng=1
+XA0N3 A0L LAB VSS VSS sg13_lv_nmos w=0.75u l=0.13u ng=1
 XA0IP AR0 A0N VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XA0IN AR0 A0N VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XA1P1 AR1_B TAI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XA1P2 AR1_B DA1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XA1N1 AR1_B TAI A1M VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XA1N2 A1M   DA1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XA1P2 AR1_B HAB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XA1P3 AR1_B LA  VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XA1N1 AR1_B TAI A1M VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+XA1N2 A1M   HAB A1L VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+XA1N3 A1L   LA  VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 XA1IP AR1 AR1_B VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XA1IN AR1 AR1_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XA2P1 AR2_B TAI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XA2P2 AR2_B DA2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XA2P2 AR2_B HA  VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XA2N1 AR2_B TAI A2M VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XA2N2 A2M   DA2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-* DAC of set B from TBI
+XA2N2 A2M   HA  VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* DAC of set B from TBI and HB, LB, as set A's
 XB0P1 B0N TBI VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XB0P2 B0N DB0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XB0N1 B0N TBI B0M VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XB0N2 B0M DB0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XB0P2 B0N HBB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XB0P3 B0N LBB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XB0N1 B0N TBI B0M VSS sg13_lv_nmos w=0.75u l=0.13u ng=1
+XB0N2 B0M HBB B0L VSS sg13_lv_nmos w=0.75u l=0.13u ng=1
+XB0N3 B0L LBB VSS VSS sg13_lv_nmos w=0.75u l=0.13u ng=1
 XB0IP BR0 B0N VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XB0IN BR0 B0N VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XB1P1 BR1_B TBI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XB1P2 BR1_B DB1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XB1N1 BR1_B TBI B1M VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XB1N2 B1M   DB1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XB1P2 BR1_B HBB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XB1P3 BR1_B LB  VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XB1N1 BR1_B TBI B1M VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+XB1N2 B1M   HBB B1L VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+XB1N3 B1L   LB  VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 XB1IP BR1 BR1_B VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XB1IN BR1 BR1_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XB2P1 BR2_B TBI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XB2P2 BR2_B DB2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XB2P2 BR2_B HB  VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XB2N1 BR2_B TBI B2M VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XB2N2 B2M   DB2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XB2N2 B2M   HB  VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 * comparator mux, outside the chain (CIN never floats, not even in sleep): MIN = S & EN
 * (NOR with EN_B, long EN_B PMOS for sleep leakage), MOU = !MIN
 XMINP1 MINM BFO_B VDD  VDD sg13_lv_pmos w=1u l=0.5u ng=1

@@ -1,7 +1,6 @@
 * Pufcyc analog core
 * not a leaf: benches .include it, signoff supplies the leaves
-.subckt pufcyc_core VDD VSS EN CLK VIN VR0 VR1 VR2 SMP AMPA AMPB RST DA0 DA1 DA2 DB0 DB1 DB2
-+ CMPEN QH QL
+.subckt pufcyc_core VDD VSS EN CLK VIN VR0 VR1 VR2 SMP AMPA AMPB RST CMPEN QH QL
 * 0 V ammeters: each block's supply and the ladder's reference currents (power-down shares, R6)
 vi_bias VDD vdd_bias 0
 vi_amp  VDD vdd_amp 0
@@ -33,7 +32,8 @@ CW_BCF  B_CF  VSS 5f
 CW_CIN  CIN   VSS 10f
 CW_VBP  VBP   VSS 20f
 CW_CCLK CCLK  VSS 15f
-xclk  vdd_clk VSS CLK EN SMP AMPA AMPB RST DA0 DA1 DA2 DB0 DB1 DB2 CMPEN
+* clkgen registers the digits from QH and QL (design review R13)
+xclk  vdd_clk VSS CLK EN SMP AMPA AMPB RST QH QL CMPEN
 + TA0 TAI AIN AIN_B ACO ACO_B AFO AFO_B AR0 AR1 AR1_B AR2_B TB0 TBI BCO BCO_B BFO BFO_B
 + BR0 BR1 BR1_B BR2_B RS MIN MIN_B MOU MOU_B CCLK pufcyc_clkgen
 .ends pufcyc_core

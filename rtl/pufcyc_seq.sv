@@ -10,8 +10,6 @@ module pufcyc_seq (
   output logic       amp_a,   // set A amplifies
   output logic       amp_b,   // set B amplifies
   output logic       rst,     // op-amp unity-gain reset
-  output logic [2:0] da,      // set A digit, one-hot: [0] VR0 (D=-1), [1] VR1 (D=0), [2] VR2 (D=+1)
-  output logic [2:0] db,      // set B digit, one-hot as da
   output logic       cmp_en,  // comparators fire at CLK falling in this clock
   output logic [7:0] code,
   output logic       valid
@@ -23,14 +21,12 @@ module pufcyc_seq (
   logic  [3:0] n, n_n;        // frame clock that the coming edge starts
   logic signed [10:0] s, s_n; // partial sum of digits
   logic signed [1:0]  d;      // digit decided in the clock that ends at this edge
-  logic  [2:0] d_hot;
 
   // Digit from the two comparators: +1 above VTH, -1 below VTL, else 0.
   always_comb begin
     if (qh)       d = 2'sd1;
     else if (!ql) d = -2'sd1;
     else          d = 2'sd0;
-    d_hot = qh ? 3'b100 : (!ql ? 3'b001 : 3'b010);
   end
 
   // Next state: the clock that the coming edge starts (frame clocks 0-9, datasheet, timing)
@@ -62,11 +58,9 @@ module pufcyc_seq (
   always_ff @(posedge clk or negedge en) begin
     if (!en) begin
       st <= SLEEP; w <= '0; n <= '0; s <= '0;
-      da <= '0; db <= '0; code <= '0; valid <= 1'b0;
+      code <= '0; valid <= 1'b0;
     end else begin
       st <= st_n; w <= w_n; n <= n_n; s <= s_n;
-      if (step_n &&  odd_n) da <= d_hot;       // set A starts amplifying with D_n
-      if (step_n && !odd_n) db <= d_hot;       // set B starts amplifying with D_n
       valid  <= done_n;
       if (done_n)
         code <= (total < 0) ? 8'd0 : (total > 12'sd1023) ? 8'd255 : 8'(total >>> 2);

@@ -4,11 +4,11 @@
 `timescale 1ns/1ps
 module pufcyc_seq_cosim (
   input  logic [4:0]  i,
-  output logic [19:0] o
+  output logic [13:0] o
 );
   pufcyc_seq u_seq (
     .clk(i[0]), .en(i[1]), .fast(i[2]), .qh(i[3]), .ql(i[4]),
-    .smp(o[0]), .amp_a(o[1]), .amp_b(o[2]), .rst(o[3]), .da(o[6:4]), .db(o[9:7]),
-    .cmp_en(o[10]), .code(o[18:11]), .valid(o[19])
+    .smp(o[0]), .amp_a(o[1]), .amp_b(o[2]), .rst(o[3]), .cmp_en(o[4]), .code(o[12:5]),
+    .valid(o[13])
   );
 endmodule

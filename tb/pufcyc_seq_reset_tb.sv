@@ -23,14 +23,13 @@ module pufcyc_seq_reset_tb;
 
   logic [N-1:0] clk, en, fast, qh, ql;                 // every register starts unknown
   wire  [N-1:0] smp, amp_a, amp_b, rst, cmp_en, valid;
-  wire  [N-1:0][2:0] da, db;
   wire  [N-1:0][7:0] code;
   bit   [N-1:0] clk_on;
 
   for (genvar k = 0; k < N; k++) begin : g
     pufcyc_seq dut (.clk(clk[k]), .en(en[k]), .fast(fast[k]), .qh(qh[k]), .ql(ql[k]),
-                    .smp(smp[k]), .amp_a(amp_a[k]), .amp_b(amp_b[k]), .rst(rst[k]), .da(da[k]),
-                    .db(db[k]), .cmp_en(cmp_en[k]), .code(code[k]), .valid(valid[k]));
+                    .smp(smp[k]), .amp_a(amp_a[k]), .amp_b(amp_b[k]), .rst(rst[k]),
+                    .cmp_en(cmp_en[k]), .code(code[k]), .valid(valid[k]));
     always @* clk[k] = clk_on[k] ? clk_run : (cfg(k) >> 3 == 2);
   end
 
@@ -42,19 +41,19 @@ module pufcyc_seq_reset_tb;
     else if (failures == 51) $display("FAIL: further failures not printed");
   endfunction
 
-  function automatic logic [19:0] outs(input integer k);
-    return {smp[k], amp_a[k], amp_b[k], rst[k], da[k], db[k], cmp_en[k], code[k], valid[k]};
+  function automatic logic [13:0] outs(input integer k);
+    return {smp[k], amp_a[k], amp_b[k], rst[k], cmp_en[k], code[k], valid[k]};
   endfunction
 
   // every output known, and at its reset value (all low) if asked
   // (a variable: Icarus 13's $isunknown of a function call keeps a stale result)
   task automatic check(input string when, input bit at_reset);
-    logic [19:0] o;
+    logic [13:0] o;
     for (integer k = 0; k < N; k++) begin
       o = outs(k);
       checks = checks + 1;
       if ($isunknown(o) || (at_reset && o !== '0))
-        fail($sformatf("case %0d %s: smp amp_a amp_b rst da db cmp_en code valid = %b", k, when, o));
+        fail($sformatf("case %0d %s: smp amp_a amp_b rst cmp_en code valid = %b", k, when, o));
     end
   endtask
 
@@ -64,7 +63,7 @@ module pufcyc_seq_reset_tb;
 
   initial begin : run
     integer      k;
-    logic [19:0] o;
+    logic [13:0] o;
     for (k = 0; k < N; k++) begin
       nvalid[k] = 0;
       clk_on[k] = (cfg(k) >> 3 == 0);

@@ -10,12 +10,10 @@ module pufcyc_seq_tb;
 
   logic       clk = 1'b0, en = 1'b1, fast = 1'b0, qh = 1'b0, ql = 1'b0;
   wire        smp, amp_a, amp_b, rst, cmp_en, valid;
-  wire  [2:0] da, db;
   wire  [7:0] code;
 
   pufcyc_seq dut (.clk(clk), .en(en), .fast(fast), .qh(qh), .ql(ql), .smp(smp), .amp_a(amp_a),
-                  .amp_b(amp_b), .rst(rst), .da(da), .db(db), .cmp_en(cmp_en), .code(code),
-                  .valid(valid));
+                  .amp_b(amp_b), .rst(rst), .cmp_en(cmp_en), .code(code), .valid(valid));
 
   always #(TCLK / 2) clk = !clk;
 
@@ -64,14 +62,11 @@ module pufcyc_seq_tb;
   real vin = 0.0, out_v = 0.0, vs_a = 0.0, vs_b = 0.0, oh = 0.0, ol = 0.0;
   bit  c_smp, c_ampa, c_ampb, c_rst, c_cmpen;          // controls clkgen took at the last rising edge
 
-  function automatic real vr(input logic [2:0] d, input string set);
-    case (d)
-      3'b001:  return 0.3;
-      3'b010:  return 0.6;
-      3'b100:  return 0.9;
-      default: begin fail($sformatf("d%s = %b not one-hot while set %s amplifies", set, d, set));
-                     return 0.0; end
-    endcase
+  real vr_a = 0.0, vr_b = 0.0;                         // each set's digit register, as VR(D)
+
+  // The core registers each set's digit from QH and QL at the edge where it starts amplifying.
+  function automatic real vr(input logic h, input logic l);
+    return h ? 0.9 : (!l ? 0.3 : 0.6);
   endfunction
 
   always @(negedge en) begin
@@ -84,12 +79,14 @@ module pufcyc_seq_tb;
     if (amp_a && !c_ampa) vs_a = c_smp ? vin : out_v;
     if (amp_b && !c_ampb) vs_b = out_v;
     {c_smp, c_ampa, c_ampb, c_rst, c_cmpen} = {smp, amp_a, amp_b, rst, cmp_en};
+    if (c_ampa) vr_a = vr(qh, ql);
+    if (c_ampb) vr_b = vr(qh, ql);
     if (c_ampa && c_smp) fail("amp_a with smp");
     if (c_ampa + c_ampb + c_rst > 1) fail($sformatf("amp_a %b amp_b %b rst %b together", c_ampa, c_ampb, c_rst));
-    #2;                                                // digits stable 1.5 ns after the edge
+    #2;
     if (!en || c_ampa + c_ampb + c_rst != 1) out_v = 0.0;
-    else if (c_ampa) out_v = 2.0 * vs_a - vr(da, "a");
-    else if (c_ampb) out_v = 2.0 * vs_b - vr(db, "b");
+    else if (c_ampa) out_v = 2.0 * vs_a - vr_a;
+    else if (c_ampb) out_v = 2.0 * vs_b - vr_b;
     else             out_v = 0.3;                      // unity-gain reset
     if (out_v < 0.0) out_v = 0.0;                      // rails
     if (out_v > 1.2) out_v = 1.2;
@@ -100,14 +97,14 @@ module pufcyc_seq_tb;
     ql <= #10 ((c_smp ? vin : out_v) > VTL + ol);
   end
 
-  // ---- Output timing: controls at CLK falling, digits, code and valid at CLK rising ----
+  // ---- Output timing: controls at CLK falling, code and valid at CLK rising ----
   realtime t_rise = -1.0, t_fall = -1.0;
   always @(posedge clk) t_rise = $realtime;
   always @(negedge clk) t_fall = $realtime;
   always @(smp or amp_a or amp_b or rst or cmp_en)
     if (en && $realtime > 0 && $realtime != t_fall) fail("a control moved off CLK falling");
-  always @(da or db or code or valid)
-    if (en && $realtime > 0 && $realtime != t_rise) fail("a digit, code or valid moved off CLK rising");
+  always @(code or valid)
+    if (en && $realtime > 0 && $realtime != t_rise) fail("code or valid moved off CLK rising");
   always @(posedge valid) nvalid = nvalid + 1;
 
   // ---- Inputs of one offset set ----

@@ -40,11 +40,6 @@ set ctl [get_ports {smp amp_a amp_b rst cmp_en}]
 set_output_delay -max 0.0 -clock clk $ctl
 set_output_delay -min 0.0 -clock clk -clock_fall -add_delay $ctl
 
-# DA0-2, DB0-2: change 0 ns or more after CLK rising, stable by CLK rising + 1.5 ns
-set dig [get_ports {da[*] db[*]}]
-set_output_delay -max [expr {$clk_period - 1.5}] -clock clk $dig
-set_output_delay -min 0.0 -clock clk $dig
-
 # CODE, VALID: change after CLK rising, stable within the clock
 set res [get_ports {code[*] valid}]
 set_output_delay -max 0.0 -clock clk $res

@@ -45,7 +45,7 @@ foreach c {slow fast} {
 }
 foreach c {slow fast} {
   puts "== $c: port window of the controls and digits"
-  report_checks -corner $c -path_delay min_max -to [get_ports {smp amp_a amp_b rst cmp_en da[*] db[*]}] \
+  report_checks -corner $c -path_delay min_max -to [get_ports {smp amp_a amp_b rst cmp_en}] \
     -group_path_count 30 -endpoint_path_count 1 -format end -digits 3
 }
 report_check_types -max_slew -max_capacitance -max_fanout -violators
