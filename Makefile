@@ -14,11 +14,16 @@ VLNGGEN ?= $(firstword $(wildcard /usr/local/share/ngspice/scripts/vlnggen /usr/
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 GDS     := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/pufcyc_*.tcl))
+# each drawn block's own configuration (drc, lvs, pex, its row), run before the converter's
+BLOCK_CFGS := $(patsubst layout/%.tcl,%,$(wildcard layout/pufcyc_*.tcl))
 
 all: $(BUILD)/pufcyc_seq.so
 
 # Each script runs in its own folder under build/gds and writes $$GDS_OUT.
 layout: $(GDS)
+
+# pufcyc_cmpp.tcl draws with the procedures of pufcyc_cmpn.tcl
+build/gds/pufcyc_cmpp.gds: layout/pufcyc_cmpn.tcl
 
 build/gds/%.gds: layout/%.tcl
 	rm -rf build/gds/$* && mkdir -p build/gds/$*
@@ -41,13 +46,13 @@ test: setup all layout
 	$(RUNENV) python -m pytest -q tests
 	@echo "== signoff/pending (rows not met yet, and parts not built) =="
 	@cat signoff/pending
-	@for cfg in pufcyc_opamp pufcyc_caps pufcyc; do \
+	@for cfg in $(BLOCK_CFGS) pufcyc; do \
 	  $(RUNENV) signoff run signoff/$$cfg.toml 2>&1 | tee build/signoff_$$cfg.log; \
 	  tail -n 1 build/signoff_$$cfg.log | grep -Eq '^SIGNOFF (OPEN|PASS)' || \
 	    { echo "$$cfg: verdict is not SIGNOFF OPEN or PASS"; fail=1; }; \
 	done; \
 	echo "== time of each bench run (R9) =="; \
-	$(RUNENV) python scripts/bench_times.py build/signoff/pufcyc build/signoff/pufcyc_opamp build/signoff/pufcyc_caps || fail=1; \
+	$(RUNENV) python scripts/bench_times.py build/signoff/pufcyc $(addprefix build/signoff/,$(BLOCK_CFGS)) || fail=1; \
 	exit $${fail:-0}
 
 cc_sweep: setup layout

@@ -5,7 +5,8 @@ Each finding of the project's reviews, with its failing case, its severity, the 
 reason for none) and the run that covers it. R1-R9 are the review of the plan; C1-C4 the second
 review of the plan (issue 4); V1-V6 the review of the first cut's netlists and waveforms, and
 X1-X3 the corners, mismatch and drawn core of issue 6, M1-M4 the model, the sequencer's
-benches and its flow (issue 7). Rows named here are those of
+benches and its flow (issue 7); R10 and R13 the third review, and L1-L4 the blocks drawn in
+issue 10. Rows named here are those of
 ``signoff/pufcyc.toml`` (the project's own), ``signoff/pufcyc_opamp.toml``,
 ``signoff/pufcyc_caps.toml`` and the locked limits; each runs at every corner unless its row
 says otherwise, in ``bash .ci/run``. Severity: *high* breaks a binding row, *medium* spends
@@ -230,6 +231,68 @@ working tree of issue 6 (2026-12-25, before the closing CI run), unless a record
        dropped mid-frame; tb/pufcyc_seq_reset_tb.sv fails on any unknown output after reset.
      - sequencer_bench (``seq_sim``), sequencer_reset (``seq_reset``); planted fault
        seq_digit_weight (D9 weighted 2) fails sequencer_bench.
+   * - R10
+     - The bias cell's 1 x 1 um NMOS mirrors moved the op-amp's current with sigma 15 %: at
+       ss_cold 4 of the model bench's 30 samples settled in 101-114 ns; the settling row ran
+       the nominal sample only.
+     - high
+     - Bias repaired (doc/failures.md F35): long strong-inversion NMOS mirrors (1 x 5 um),
+       K = 16, Rb 110 squares, two-unit output branch; every mirror of the chain drawn in
+       common centroid (pufcyc_bias layout). Low-power mode will widen the VBP diode fourfold
+       (twelve more units behind a switch), so the core and its mirrors keep their sigma.
+     - opamp_current_sigma (``bias_mc``, 30 samples, every corner, budget 0.03);
+       settling_mismatch_up and settling_mismatch_down (``model``, every sample of the sndr
+       row, every corner, 100 ns).
+   * - R13
+     - The digits crossed the core's edge inside clkgen's 1.5 ns window: a digit 0.35 ns late
+       closes TAI on the old digit; 001 to 100 can close AR0 and AR2_B together.
+     - high
+     - clkgen registers each set's digit from QH and QL in the BO window of the edge where
+       that set starts amplifying (GA = BO & AMPA, GB = BO & AMPB), decoded one-hot whatever
+       QH and QL hold; the sequencer has no digit outputs, and every control it sends changes
+       after CLK falling.
+     - ``phases`` with the controls and QH, QL 0.05, 0.5, 1.5, 5 and 20 ns late: phase_order,
+       phase_digits (the DAC switches of every amplify clock against the digit registered),
+       phase_gap, phase_chain; planted fault clkgen_digit_set (set A loads at B's edge)
+       fails phase_digits; the converter rows (wake, dc_sweep, model_dc) on the new core.
+   * - L1
+     - pufcyc_cmpn and pufcyc_cmpp drawn: an input pair or latch with one side's wiring longer
+       or beside a clock line decides with a built-in offset (first cut: wrong at +5 mV, F36).
+     - medium
+     - Input pairs and both latch pairs interdigitated A B A B between dummies, the two halves
+       mirror images (A B B A cannot also be a mirror image); tail split either side of the
+       pair. Left: -4.0 to +6.8 mV of built-in offset from off-axis latch devices.
+     - signoff/pufcyc_cmpn.toml and pufcyc_cmpp.toml (drc, lvs, pex, decision time, every
+       corner); in circuit, extracted: cmp (thresholds, kick-back, hold), cmp_offset
+       (30 samples); layout_rules rows cmpn_lub, cmpp_lub, *_wide_space.
+   * - L2
+     - pufcyc_switches drawn: set A and set B seeing different wiring would give the two sets
+       different gains and offsets, which alternate step by step.
+     - medium
+     - Set B is set A moved east (same devices, orientation and wires; the script stops if
+       they differ); tops 0.90 fF each; INN a short track away from the gate lines; OUT on a
+       row of its own (F37).
+     - signoff/pufcyc_switches.toml (switches_drawn_time, every corner); settle and every
+       converter bench on the extracted block; layout_rules rows switches_lub, switches_wide_space.
+   * - L3
+     - pufcyc_ladder drawn: a gradient along the row of units would move the taps.
+     - medium
+     - Eleven straight rppd strips in the order D R1 R7 R5 R6 D R3 R4 R2 R8 D: each tap's two
+       groups have their centroid at the row's centre (a linear gradient moves neither tap),
+       dummies at both ends and in the centre; EXTBlock added to the GDS.
+     - signoff/pufcyc_ladder.toml (ladder_drawn_tap_high, _low, every corner); ladder and every
+       converter bench on the extracted block; layout_rules rows ladder_lub, ladder_wide_space.
+   * - L4
+     - pufcyc_bias drawn: the repair of R10 holds only if every mirror of the chain is matched
+       as drawn; long start-up nets slow the wake (first cut: 326 ns at ss_cold).
+     - high
+     - MP1 at the centre of MP2's 16 units in one row with dummies; the NMOS mirror units
+       (split in two fingers each) in the order D C A B C C B A C D (A = XMN1, B = XMN2,
+       C = XMNO), every centroid at the row's centre, drains mirrored; XMPO's four units between
+       dummies; the start-up net NST kept beside its devices (6 fF), VBN's spine beside XMS2.
+     - signoff/pufcyc_bias.toml (bias_drawn_wake, every corner); opamp_ac (bias_wake,
+       bias_startup, bias_supply) and every converter bench on the extracted bias;
+       opamp_current_sigma on the extracted bias; layout_rules rows bias_lub, bias_wide_space.
 
 V3, the compensation sweep (doc/settling_vs_cc.csv, worst of the three steps, extracted):
 

@@ -234,3 +234,52 @@ Each entry: what failed, where it was seen, its cause, and the fix.
 - Fix: phases.sp's step limit 2 ns: the clean bench and the planted fault both run through at
   tt, ss_cold and ff_hot (signoff sim on copies). It stays a solver-step sensitivity on cclk,
   not understood further.
+
+## F35. The op-amp's current moved 15 % with mismatch
+- Seen (design review R10): 20 mismatch seeds at ss_cold gave an op-amp supply of 54.3-91.5 uA;
+  the model bench's 30 samples at ss_cold settled in 77.6-114 ns, 4 of 30 above 100 ns. The
+  settling row runs only the nominal sample and could not see it.
+- Cause: the bias cell's beta multiplier puts about 80 mV across Rb; its NMOS mirror devices
+  were 1 x 1 um in weak inversion at ss_cold (gm/Id about 30), so their threshold mismatch moved
+  the loop's current by sigma 14 %. The output mirror (1 x 1 um, 3 %) and the PMOS pair (2.6 %)
+  added to it (schematic bias and op-amp, 150 samples at ss_cold, only one group's mismatch on
+  at a time).
+- Attempts (signoff sim of a working copy, bias and op-amp alone, VBP ready to 1 % from EN):
+  1. area only: NMOS 4 x 20 um: sigma 1.8 %, but VBP ready only after 0.74 us (2 x 10 um) to
+     1.4 us (1 x 20 um) against the 0.25 us fast-wake budget: the ready time grows about as L^2.
+  2. long NMOS in strong inversion (1 x 5-7 um), K = 8: sigma 2.3-2.9 %, ready 0.15-0.27 us;
+     a weaker start-up device moved the ready time between corners, not down.
+  3. the same at L = 5 um with K = 16 and Rb 110 squares: sigma 2.5 % at ss_cold (30 samples),
+     ready 0.14-0.18 us. Kept.
+- Fix: cells/pufcyc_bias.spice as attempt 3; the output branch keeps two core units (the
+  bias supply stays within 30 uA at ff_hot) into a VBP diode of four 6 / 1 um units. Rows
+  opamp_current_sigma (bias_mc, 30 samples, every corner) and settling_mismatch_up/_down (the
+  model bench's steps on every sample of the sndr row, every corner).
+
+## F36. The first drawn comparators decided wrong at +5 mV
+- Seen: the first cut of pufcyc_cmpn (input pair A B B A, tracks of equal length) passed drc
+  and lvs but decided INP < INN with INP 5 mV above (cmpn_drawn at tt).
+- Cause: a Metal3 CLK line beside one side's internal node: CLK to XA 2.63 fF against 0.19 fF
+  to XB, and VDD to SA 4.35 against 2.22 fF.
+- Fix: the two halves drawn as mirror images about the cell's centre (pairs interdigitated
+  A B A B between dummies, wiring mirrored). Rail shields beside each pair then doubled SA and
+  SB's wiring (13-17 fF) and slowed cmpp to 25.8 ns at ss_cold; they went, and cmpp decides in
+  19.7 ns there (limit 20). What is left: built-in offsets of -3.2 to -4.0 mV (cmpn) and +3.8
+  to +6.8 mV (cmpp) from off-axis latch devices, which the in-circuit threshold rows carry
+  (worst 4.4 mV at ss_cold against 15).
+
+## F37. Switch layout: Metal2 pads under the minimum area, and OUT between two references
+- Seen: drc M2.d on the two tops' 0.3 x 0.3 um Metal2 pads; with OUT routed between VIN and VR0
+  at 0.3 um, 18.0 fF on OUT (9 fF to those two) and 2.74 fF on INN.
+- Fix: 0.7 x 0.3 um pads; OUT on a row of its own, 0.7 um from VR2: 12.4 fF on OUT, 2.16 fF on
+  INN (extracted).
+
+## F38. The repaired bias overshot the up step
+- Seen: with the repaired bias (op-amp 79 uA at ss_cold against 75) and Cc 21 um, settle at
+  ss_cold: up step 96.7 ns, first overshoot 0.73 % (the earlier bias: 93.3 ns, 0.60 %, the
+  same drawn blocks).
+- Cause: more current and less output-branch current into the VBP diode: the loop is faster
+  and less damped, and the ring after slewing crosses the 1 mV band later.
+- Fix: Cc 23 um (a working copy of the compensation sweep on the new bias, settle bench,
+  extracted op-amp and array): worst step 80.6 / 81.6 / 77.6 ns at tt / ss_cold / ff_hot, and
+  77.9 ns on ff at 1.32 V, -40 C (22.5 um: 89.0, 23.5 um: 86.9 ns at ss_cold).
