@@ -54,7 +54,8 @@ xsw vdd 0 sig sig sig cin vr0 vr1 vr2 atop acs acf btop bcs bcf
 xcaps atop acs acf btop bcs bcf 0 pufcyc_caps
 * the comparator inputs on CIN, about 30 fF
 ccin cin 0 30f
-.option method=gear reltol=1e-4
+* chgtol 1e-15: with the default 1e-14 the run stopped on cclk at ss_cold (doc/failures.md F39)
+.option method=gear reltol=1e-4 chgtol=1e-15
 .save v(clk) v(en) v(cclk) i(vdd)
 + v(ta0) v(tai) v(ain) v(ain_b) v(aco) v(aco_b) v(afo) v(afo_b) v(ar0) v(ar1) v(ar1_b)
 + v(ar2_b) v(tb0) v(tbi) v(bco) v(bco_b) v(bfo) v(bfo_b) v(br0) v(br1) v(br1_b) v(br2_b)
@@ -68,7 +69,7 @@ set k = 0
 foreach tdv 0.05n 0.5n 1.5n 5n 20n
   alterparam td = $tdv
   reset
-  * step limit 2 ns: 5 and 10 ns stop on cclk at ss_cold (doc/failures.md F34)
+  * step limit 2 ns: 5 and 10 ns stopped on cclk at ss_cold (doc/failures.md F34)
   tran 1n 4100n 0 2n
   * first run only. idd_ua: VDD over a whole frame converting (k = 6..16); idd_off_ua:
   * sleep, 100-400 ns, CLK running (clkgen and switch gates alone)

@@ -17,13 +17,13 @@ END = "<!-- end of results table -->"
 
 # what each bench simulates
 SOURCE = {
-    "settle": "extracted op-amp and array; other blocks schematic",
-    "opamp_ac": "extracted op-amp and array; bias schematic",
-    "wake": "whole converter: extracted op-amp and array, other blocks schematic, sequencer RTL",
+    "settle": "extracted blocks; clkgen schematic",
+    "opamp_ac": "extracted op-amp and bias",
+    "wake": "whole converter: extracted blocks, clkgen schematic, sequencer RTL",
     "wake_fast": "whole converter, as wake",
     "dc_sweep": "whole converter, as wake",
     "powerdown": "whole converter, as wake",
-    "model": "model, parameters from extracted op-amp and array and schematic comparators",
+    "model": "model, parameters from the extracted blocks",
     "model_dc": "model against the whole converter",
     "seq_sim": "RTL, Icarus",
     "seq_reset": "RTL, Icarus",

@@ -283,3 +283,14 @@ Each entry: what failed, where it was seen, its cause, and the fix.
 - Fix: Cc 23 um (a working copy of the compensation sweep on the new bias, settle bench,
   extracted op-amp and array): worst step 80.6 / 81.6 / 77.6 ns at tt / ss_cold / ff_hot, and
   77.9 ns on ff at 1.32 V, -40 C (22.5 um: 89.0, 23.5 um: 86.9 ns at ss_cold).
+
+## F39. The phases bench stopped on cclk again, with the digit registers
+- Seen: phases at ss_cold (signoff sim, 2026-12-25), clkgen with its digit registers:
+  "Timestep too small" on cclk about 2 ns after a CLK rising edge (1.777, 3.277 and 3.777 us)
+  in two of the five control delays, where CCLK returns to reset; tt and ff_hot ran through.
+  A 1 ns step limit, a 0.5 ns print step, trap integration, vntol 1e-5, abstol 1e-11, reltol
+  1e-3 and 5 kOhm in series with the QH and QL sources each still stopped in one or more runs.
+- Cause: the solver's charge tolerance against the small gate nodes of the CCLK driver, as in
+  F34, not the circuit: every run that goes through gives the same chain.
+- Fix: phases.sp runs with chgtol 1e-15 (default 1e-14): all five delays at ss_cold ran
+  through, in about 1.6 times the steps.

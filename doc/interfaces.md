@@ -13,12 +13,12 @@ op-amp's virtual ground), VR1 = 0.6 V, VR2 = 0.9 V. Clock 4 MHz. EN is active hi
 |---|---|
 | `pufcyc_bias` | `VDD VSS EN VBP VBN` |
 | `pufcyc_opamp` | `VDD VSS EN VBP INP INN OUT` (OUT and INN pulled to VSS while EN is low) |
-| `pufcyc_cmpn` | `VDD VSS CLK INP INN Q QB` (NMOS-input StrongARM, NAND hold latch; used for VTH) |
-| `pufcyc_cmpp` | `VDD VSS CLK INP INN Q QB` (PMOS-input StrongARM, NOR hold latch; used for VTL) |
+| `pufcyc_cmpn` | `VDD VSS CLK INP INN Q QB EN` (NMOS-input StrongARM, NAND hold latch; used for VTH) |
+| `pufcyc_cmpp` | `VDD VSS CLK INP INN Q QB EN` (PMOS-input StrongARM, NOR hold latch; used for VTL) |
 | `pufcyc_ladder` | `VR0 VR2 VTL VTH EN VDD VSS` |
 | `pufcyc_caps` | `A_TOP A_CS A_CF B_TOP B_CS B_CF VSS` |
 | `pufcyc_switches` | `VDD VSS VIN OUT INN CIN VR0 VR1 VR2 A_TOP A_CS A_CF B_TOP B_CS B_CF` then the phase nets below, in the order of the table |
-| `pufcyc_clkgen` | `VDD VSS CLK EN SMP AMPA AMPB RST DA0 DA1 DA2 DB0 DB1 DB2 CMPEN` then the phase nets below, in the order of the table, then `CCLK` |
+| `pufcyc_clkgen` | `VDD VSS CLK EN SMP AMPA AMPB RST QH QL CMPEN` then the phase nets below, in the order of the table, then `CCLK` |
 
 Comparators: evaluate while CLK is high, reset while it is low; Q = 1 when INP > INN, held
 through reset. cmp_hi = cmpn with INP = CIN, INN = VTH gives qh; cmp_lo = cmpp with INP = CIN,
@@ -27,20 +27,31 @@ INN = VTL gives ql. Digit D = +1 if qh, -1 if not ql, else 0.
 ## Sequencer controls and their timing window
 
 SMP (set A tracks VIN; wait clocks, clock 9 and clock 0), AMPA (clocks 1,3,5,7), AMPB (clocks
-2,4,6,8), RST (op-amp unity-gain reset: wait clocks, 9 and 0), DA0/DA1/DA2 one-hot digit of set A
-(VR0, VR1, VR2 for D = -1, 0, +1), loaded at the edge where A starts amplifying and held; DB0..2
-the same for B; CMPEN (comparators fire at CLK falling: clocks 0..8). All low while EN is low.
+2,4,6,8), RST (op-amp unity-gain reset: wait clocks, 9 and 0), CMPEN (comparators fire at CLK
+falling: clocks 0..8). All low while EN is low. The sequencer sends no digit: clkgen registers
+each set's digit from QH and QL itself (below).
 
 The window that clkgen needs, and that the sequencer's flow constrains its outputs to:
 
 | outputs | change after | must be stable by | why |
 |---|---|---|---|
 | SMP, AMPA, AMPB, RST, CMPEN | CLK falling, 0 ns or more | the next CLK rising edge | clkgen latches them only while BO is high, from about 1.4 ns after CLK rising (ff_hot) |
-| DA0-2, DB0-2 | CLK rising, 0 ns or more | CLK rising + 1.5 ns | they gate the DAC switches only once TAI (TBI) closes at D2, about 2.85 ns or more after the edge (ff_hot) |
 
-The phases bench runs a whole frame with every control and digit 0.05, 0.25, 0.5, 1.0 and 1.5 ns
-after its edge, at every corner (row phase_order: no violation); the converter benches give
-them 0.26 ns, a kit flop's clock-to-output (0.13-0.39 ns over its corners).
+No input of the core moves within 1.5 ns of CLK rising, so the chip's clock skew and its routes
+to the core need only keep the controls inside the 125 ns after CLK falling (design review R13).
+The phases bench runs a whole frame with every control, and QH and QL, 0.05, 0.5, 1.5, 5 and
+20 ns later than they would come (rows phase_order and phase_digits: no violation, every DAC
+switch of every amplify clock the registered digit's); the converter benches give the controls
+0.26 ns, a kit flop's clock-to-output (0.13-0.39 ns over its corners).
+
+## Digit registers (in clkgen)
+
+At the CLK rising edge where set A starts amplifying (AMPA high), clkgen's register of set A
+takes QH and QL in the BO window (GA = BO & AMPA) and holds them until the next such edge; set B
+the same with AMPB. QH and QL then hold the decision taken at the CLK falling edge before (each
+comparator's hold latch, stable about 10 ns after that edge). The register drives the DAC
+switches one-hot whatever QH and QL hold: D = +1 (VR2) if QH, -1 (VR0) if not QL, else 0 (VR1),
+as the sequencer merges the digits.
 
 ## Phase nets (switch gates); `_B` is the PMOS gate, active low
 
@@ -51,16 +62,16 @@ them 0.26 ns, a kit flop's clock-to-output (0.13-0.39 ns over its corners).
 | AIN, AIN_B | A_CS - VIN and A_CF - VIN | TG | SMP | O |
 | ACO, ACO_B | A_CS - OUT | TG | !AMPA & !SMP | O |
 | AFO, AFO_B | A_CF - OUT | TG | !SMP | O |
-| AR0 | A_CS - VR0 | NMOS | AMPA & DA0 | O |
-| AR1, AR1_B | A_CS - VR1 | TG | AMPA & DA1 | O |
-| AR2_B | A_CS - VR2 | PMOS | AMPA & DA2 | O |
+| AR0 | A_CS - VR0 | NMOS | AMPA & D_A = -1 | O |
+| AR1, AR1_B | A_CS - VR1 | TG | AMPA & D_A = 0 | O |
+| AR2_B | A_CS - VR2 | PMOS | AMPA & D_A = +1 | O |
 | TB0 | B_TOP - VR0 | NMOS | !AMPB | T |
 | TBI | B_TOP - INN | NMOS | AMPB | O |
 | BCO, BCO_B | B_CS - OUT | TG | !AMPB | O |
 | BFO, BFO_B | B_CF - OUT | TG | always | - |
-| BR0 | B_CS - VR0 | NMOS | AMPB & DB0 | O |
-| BR1, BR1_B | B_CS - VR1 | TG | AMPB & DB1 | O |
-| BR2_B | B_CS - VR2 | PMOS | AMPB & DB2 | O |
+| BR0 | B_CS - VR0 | NMOS | AMPB & D_B = -1 | O |
+| BR1, BR1_B | B_CS - VR1 | TG | AMPB & D_B = 0 | O |
+| BR2_B | B_CS - VR2 | PMOS | AMPB & D_B = +1 | O |
 | RS | OUT - INN (reset) | NMOS | RST | O |
 | MIN, MIN_B | CIN - VIN (comparator mux) | TG | SMP | mux |
 | MOU, MOU_B | CIN - OUT (comparator mux) | TG | !SMP, and in sleep | mux |
