@@ -38,11 +38,12 @@ XM6A X6 A VSS VSS sg13_lv_nmos w=6u l=1u m=5
 * at OUT = 0.9 V and 1.14 V
 XM7 OUT VBP VDD VDD sg13_lv_pmos w=12.5u l=1u m=16
 * compensation (load: the flip-around stage, Cs = Cf = 340 fF, about 0.9 pF in all): Cc
-* 23 x 23 um (about 0.8 pF) in series with the triode NMOS M8 (Rz about 6/gm6: left-half-plane
-* zero). With the repaired bias (80 uA at ss_cold) 21 um overshot 0.7 % on the up step: 96.3 ns
-* at ss_cold; 23 um: worst step 81.6 ns there, 80.6 tt, 77.6 ff_hot (22.5 um: 89.0, 23.5 um:
-* 86.9 ns at ss_cold; settle bench, extracted op-amp and array, doc/failures.md F38)
-XCC OUT NC cap_cmim w=23u l=23u
+* 23.5 x 23.5 um (about 0.85 pF) in series with the triode NMOS M8 (Rz about 6/gm6:
+* left-half-plane zero). With the repaired bias (80 uA at ss_cold) 21 um overshot 0.7 % on the
+* up step (96.3 ns at ss_cold). 23 um settles the nominal sample fastest (worst step 81.6 ns at
+* ss_cold, 86.9 at 23.5 um) but rings across the 1 mV band on 4 of the model bench's 30
+* mismatch samples there (up to 96.5 ns); 23.5 um: at most 92.9 ns over them (doc/failures.md F38)
+XCC OUT NC cap_cmim w=23.5u l=23.5u
 XM8 NC G8 A VSS sg13_lv_nmos w=4u l=0.5u
 * replica: M10 (5 uA) into M9 (diode, as M8 at L = 0.5 um) on M11 (0.4 units
 * of M6, diode) so that V_S9 ~ V_A = V_GS6 and V_GS8 = V_GS9 with the same body

@@ -280,9 +280,14 @@ Each entry: what failed, where it was seen, its cause, and the fix.
   same drawn blocks).
 - Cause: more current and less output-branch current into the VBP diode: the loop is faster
   and less damped, and the ring after slewing crosses the 1 mV band later.
-- Fix: Cc 23 um (a working copy of the compensation sweep on the new bias, settle bench,
-  extracted op-amp and array): worst step 80.6 / 81.6 / 77.6 ns at tt / ss_cold / ff_hot, and
-  77.9 ns on ff at 1.32 V, -40 C (22.5 um: 89.0, 23.5 um: 86.9 ns at ss_cold).
+- Attempts (a working copy of the compensation sweep on the new bias, settle bench, extracted
+  op-amp and array, worst of the three steps at tt / ss_cold / ff_hot / ff at 1.32 V, -40 C):
+  22.5 um: 83.7 / 89.0 / 77.0 / 77.1 ns; 23 um: 80.6 / 81.6 / 77.6 / 77.9 ns; 23.5 um: 65.7 /
+  86.9 / 77.4 / 78.1 ns; 24 um: 92.4 ns at ss_cold. On the model bench's 30 mismatch samples
+  (signoff sim of a copy), 23 um rang across the 1 mV band on 4 samples at ss_cold (up step
+  92.6-96.5 ns, the others 67-85 ns); 23.5 um gave at most 85.1 / 92.9 / 81.5 ns; 24 um stopped
+  on one sample with "Timestep too small" in the model's step deck.
+- Fix: Cc 23.5 um, the fastest of these on the worst mismatch sample.
 
 ## F39. The phases bench stopped on cclk again, with the digit registers
 - Seen: phases at ss_cold (signoff sim, 2026-12-25), clkgen with its digit registers:
