@@ -89,12 +89,14 @@ XLCKN LC CEB VSS  VSS sg13_lv_nmos w=0.15u l=1u ng=1
 * edge where it starts amplifying (GA = BO & AMPA, GB = BO & AMPB), and holds them while the
 * other set amplifies. QH and QL are stable from about 10 ns after CLK falling (each
 * comparator's hold latch), so no digit crosses the core's edge; latches as above ---
+* GA = BO & AMPA (NAND and inverter, minimum-size: each drives two 0.5 um TGs)
 XGAP1 GA_B BO   VDDG VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XGAP2 GA_B AMPA VDDG VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XGAN1 GA_B BO   GAM  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XGAN2 GAM  AMPA VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XGAIP GA GA_B VDDG VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XGAIN GA GA_B VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* GB = BO & AMPB
 XGBP1 GB_B BO   VDDG VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XGBP2 GB_B AMPB VDDG VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XGBN1 GB_B BO   GBM  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -194,7 +196,9 @@ XACOIP ACO ACO_B VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XACOIN ACO ACO_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 * DAC of set A from TAI (= AMPA & !BO) and its digit register: D = +1 if HA, -1 if not LA,
 * else 0, decoded one-hot whatever QH and QL hold: AR2_B = !(TAI & HA),
-* AR1 = TAI & !HA & LA, AR0 = TAI & !HA & !LA. The register loads while TAI is still off
+* AR1 = TAI & !HA & LA, AR0 = TAI & !HA & !LA. The register loads while TAI is still off.
+* NAND3 NMOS 1.5 times the NAND2's: three in series, the same pull-down. In sleep TAI is low:
+* no path through a NAND, whatever the unpowered registers hold
 XA0P1 A0N TAI VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XA0P2 A0N HAB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XA0P3 A0N LAB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
