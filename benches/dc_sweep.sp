@@ -23,7 +23,9 @@ xadc vdd 0 en clk fast vin vr0 vr1 vr2 c7 c6 c5 c4 c3 c2 c1 c0 valid qh ql pufcy
 .control
 set num_threads=1
 save v(en) v(vin) v(valid) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
-tran 1n 22.1u
+* print step 0.5 ns: with 1 ns the run at ss, 1.14 V, 105 C stopped with "Timestep too small"
+* at 18.14 us (doc/failures.md F40)
+tran 0.5n 22.1u
 * codes read by benches/dc_sweep_post.py
 write dc_sweep.raw v(en) v(vin) v(valid) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 .endc

@@ -299,3 +299,13 @@ Each entry: what failed, where it was seen, its cause, and the fix.
   F34, not the circuit: every run that goes through gives the same chain.
 - Fix: phases.sp runs with chgtol 1e-15 (default 1e-14): all five delays at ss_cold ran
   through, in about 1.6 times the steps.
+
+## F40. dc_sweep stopped at ss, 1.14 V, 105 C on the drawn blocks
+- Seen: the CI run of 23cde3c (clean clone, every block but clkgen drawn): dc_sweep at ss,
+  1.14 V, 105 C stopped with "Timestep too small" at 18.14 us, 16.5 ns after a CLK falling
+  edge (the comparators deciding); the same deck run again stopped at the same time. Every
+  other converter run of that CI run went through.
+- Cause: the solver's step at a comparator decision, not the circuit (no node named; the runs
+  that go through decide as the schematic does).
+- Fix: dc_sweep.sp's print step 0.5 ns (tran 0.5n): that run went through in 580 s (chgtol
+  1e-15 also did, in 765 s); then all five dc_sweep runs (signoff sim, 2026-12-25).
