@@ -86,7 +86,10 @@ working tree of issue 6 (2026-12-25, before the closing CI run), unless a record
      - ``scripts/bench_times.py`` after every sign-off run (``make test``); the README records
        each bench's time. Met before the model: 137.7 core-minutes in the quiet CI run of
        b55411b (a clock 3.95 s). Not met since: 177.7 in the quiet CI run of ea276aa, with the
-       model (21.7) and model_dc (16.3); open as ci_time in signoff/pending.
+       model (21.7) and model_dc (16.3); 323.6 in the CI run of 1e0180d (53.4 minutes on eight
+       cores, against the 40 of issue 10), with six blocks simulated extracted (whole-converter
+       runs about 1.5 times as long). Open as ci_time in signoff/pending. The whole-converter
+       benches' caps are 90 minutes (a busy machine lost model_dc to a 30-minute cap).
    * - C1
      - Sleep shorts VIN through the TGs.
      - high

@@ -45,20 +45,26 @@ def folder(run, bench, corner):
     return path
 
 
+LEAVES = ("pufcyc_opamp", "pufcyc_caps", "pufcyc_bias", "pufcyc_cmpn", "pufcyc_cmpp",
+          "pufcyc_ladder", "pufcyc_switches", "pufcyc_clkgen")
+
+
 def views(run):
-    """What the benches simulated, from each corner's cells.spice: extracted or schematic."""
-    found = set()
+    """What the benches simulated, from each corner's cells.spice: the leaf cells extracted, and
+    those simulated from their schematics."""
+    kinds = {}
     for bench in ("dc_sweep", "settle"):
         for corner in CORNERS:
             text = (folder(run, bench, corner) / "cells.spice").read_text()
-            for cell, name in (("pufcyc_opamp", "op-amp"), ("pufcyc_caps", "capacitor array")):
-                kind = "extracted" if re.search(rf"^\* {cell}, extracted", text, re.M) else "schematic"
-                found.add((name, kind))
-    kinds = {name: " and ".join(sorted(k for n, k in found if n == name))
-             for name in ("op-amp", "capacitor array")}
-    if kinds["op-amp"] == kinds["capacitor array"]:
-        return f"{kinds['op-amp']} op-amp and capacitor array"
-    return ", ".join(f"{k} {name}" for name, k in kinds.items())
+            for cell in LEAVES:
+                if re.search(rf"^\.subckt {cell}\b", text, re.M | re.I):
+                    extracted = re.search(rf"^\* {cell}, extracted", text, re.M)
+                    kinds.setdefault(cell, set()).add("extracted" if extracted else "schematic")
+    ext = [c for c in LEAVES if kinds.get(c) == {"extracted"}]
+    sch = [c for c in LEAVES if c in kinds and c not in ext]
+    return "; ".join(part for part in (
+        "extracted: " + ", ".join(c.removeprefix("pufcyc_") for c in ext) if ext else "",
+        "schematic: " + ", ".join(c.removeprefix("pufcyc_") for c in sch) if sch else "") if part)
 
 
 def run_label(run):

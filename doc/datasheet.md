@@ -9,12 +9,21 @@ raise EN (2.85 us in the fast-wake mode). It has no trim: every figure below is 
 
 Status of each view of each block (from the run named in [Results](#results)):
 
-| block | schematic simulated | extracted simulated | DRC | LVS | area |
-|---|---|---|---|---|---|
-| pufcyc_opamp (residue amplifier) | yes | yes (every converter bench) | clean | clean | 3496.5 um2 |
-| pufcyc_caps (two capacitor sets) | yes | yes (every converter bench) | clean | clean | 6450.9 um2 |
-| pufcyc_bias, pufcyc_cmpn, pufcyc_cmpp, pufcyc_ladder, pufcyc_switches, pufcyc_clkgen | yes | not drawn | - | - | - |
-| rtl/pufcyc_seq.sv (sequencer) | RTL in ngspice (d_cosim, Verilator) and Icarus | placed and routed on sg13g2_stdcell (OpenROAD) | flow's DRC | - | - |
+| block | schematic simulated | extracted simulated | DRC | LVS | its own configuration | area |
+|---|---|---|---|---|---|---|
+| pufcyc_opamp (residue amplifier) | yes | yes (every bench) | clean | clean | signoff/pufcyc_opamp.toml: DC gain 68.1 dB least (>= 60) | 3621 um2 |
+| pufcyc_caps (two capacitor sets) | yes | yes (every bench) | clean | clean | signoff/pufcyc_caps.toml: Cs/Cf - 1 at most 0.0058 % (<= 0.02) | 6451 um2 |
+| pufcyc_bias (constant-gm bias) | yes | yes (every bench) | clean | clean | signoff/pufcyc_bias.toml: VBP ready 197.8 ns worst (<= 250) | 3617 um2 |
+| pufcyc_cmpn (upper comparator) | yes | yes (every bench) | clean | clean | signoff/pufcyc_cmpn.toml: decision 5.8 ns worst (<= 20) | 846 um2 |
+| pufcyc_cmpp (lower comparator) | yes | yes (every bench) | clean | clean | signoff/pufcyc_cmpp.toml: decision 19.7 ns worst (<= 20) | 998 um2 |
+| pufcyc_ladder (threshold ladder) | yes | yes (every bench) | clean | clean | signoff/pufcyc_ladder.toml: taps within 0.36 mV (<= 1) | 7190 um2 |
+| pufcyc_switches (every switch) | yes | yes (every bench) | clean | clean | signoff/pufcyc_switches.toml: Ron x load 1.94 ns worst (<= 2) | 674 um2 |
+| pufcyc_clkgen (clock generator) | yes | not drawn yet | - | - | - | - |
+| rtl/pufcyc_seq.sv (sequencer) | RTL in ngspice (d_cosim, Verilator) and Icarus | placed and routed on sg13g2_stdcell (OpenROAD) | flow's DRC | - | - | - |
+
+Seven of the eight analog blocks are drawn; their areas add up to 23.4e3 um2 (bounding boxes,
+before the core is assembled). Every bench simulates them extracted (Magic, C only), with
+estimated wires between the blocks (cells/pufcyc_core.spice) until the core is drawn as one.
 
 ## What you connect
 
@@ -53,15 +62,19 @@ One frame is ten clocks of 250 ns (400 kS/s). Frames run back to back while EN i
 | code latency | 9 clocks from the sampling instant |
 | CODE and VALID change | about 0.3 ns after the CLK rising edge that ends clock 8 |
 
-The internal controls of the sequencer change inside the window that the clock generator
-needs (controls after CLK falling, digits within 1.5 ns of CLK rising): doc/interfaces.md
-states it, and the sequencer's flow constrains its outputs to it.
+The sequencer's controls (SMP, AMPA, AMPB, RST, CMPEN) change after CLK falling and are taken
+by the clock generator at the next CLK rising edge; the digits never leave the core: the clock
+generator registers each set's digit from the comparators' outputs QH and QL at the edge where
+that set starts amplifying. So no input of the core moves within 1.5 ns of CLK rising, and the
+chip's clock skew and its routes from the sequencer need only keep the controls inside the
+125 ns after CLK falling (doc/interfaces.md; the phases bench holds the chain with every control
+up to 20 ns late).
 
 ## Power-up and sleep
 
-Raise EN 20-200 ns before a CLK rising edge. The bias starts in at most 140 ns,
-the op-amp is ready in at most 141 ns and the ladder's taps in at most
-289 ns (ss_cold, the worst corner; rows bias_wake, opamp_wake and ladder_ready of the run
+Raise EN 20-200 ns before a CLK rising edge. The bias starts in at most 202 ns,
+the op-amp is ready in at most 210 ns and the ladder's taps in at most
+292 ns (ss_cold, the worst corner; rows bias_wake, opamp_wake and ladder_ready of the run
 named in [Results](#results)), inside the wait: the first code equals the tenth at every
 corner, in both wait modes. Drop EN at any time: the conversion in flight is lost, every
 switch opens, OUT and INN are pulled to VSS and the static branches are cut. You may keep CLK
@@ -84,33 +97,33 @@ VIN at 0.9 V (sleep with CLK stopped was not simulated).
 
 <!-- results table: scripts/results_table.py -->
 
-From the CI run of commit ea276aa (bash .ci/run on a clean clone, 2026-12-25, SIGNOFF PASS); each cell is the worst of the bench's values at that corner (of every
+From the CI run of commit 1e0180d (bash .ci/run on a clean clone, 2026-12-25, SIGNOFF PASS); each cell is the worst of the bench's values at that corner (of every
 mismatch sample where the row has samples). 'not measured' means the run printed no value.
 
 | row | limit | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|---|
-| settling: Gain-of-two step at full-range output (0.3 to 0.9 V and back) settles within 1 mV | <= 100 ns | 76.52 | 92.54 | 66.78 | extracted op-amp and array; other blocks schematic |
-| opamp_gain: Residue amplifier open-loop DC gain, at outputs 0.3, 0.6 and 0.9 V | >= 60 dB | 70.7 | 72.51 | 65.37 | extracted op-amp and array; bias schematic |
-| first_vs_tenth: First conversion after enable against the tenth, inputs 0.35 V and 0.85 V | <= 1 LSB | 0 | 0 | 0 | whole converter: extracted op-amp and array, other blocks schematic, sequencer RTL |
-| first_code_time: Valid first code after enable, with the four-clock wait | <= 3.5 us | 3.35 | 3.35 | 3.35 | whole converter: extracted op-amp and array, other blocks schematic, sequencer RTL |
+| settling: Gain-of-two step at full-range output (0.3 to 0.9 V and back) settles within 1 mV | <= 100 ns | 65.56 | 86.64 | 78.71 | extracted blocks; clkgen schematic |
+| opamp_gain: Residue amplifier open-loop DC gain, at outputs 0.3, 0.6 and 0.9 V | >= 60 dB | 70.49 | 72.06 | 65.39 | extracted op-amp and bias |
+| first_vs_tenth: First conversion after enable against the tenth, inputs 0.35 V and 0.85 V | <= 1 LSB | 0 | 0 | 0 | whole converter: extracted blocks, clkgen schematic, sequencer RTL |
+| first_code_time: Valid first code after enable, with the four-clock wait | <= 3.5 us | 3.35 | 3.35 | 3.35 | whole converter: extracted blocks, clkgen schematic, sequencer RTL |
 | dc_linearity: Eight DC inputs 0.32 to 0.88 V against the straight line through the end codes | <= 2 LSB | 0.571 | 0.714 | 0.571 | whole converter, as wake |
-| opamp_stability: Loop phase margin of the residue amplifier in the flip-around stage, at outputs 0.3, 0.6 and 0.9 V | >= 60 deg | 85.21 | 87.43 | 81.41 | extracted op-amp and array; bias schematic |
-| bias_startup: The constant-gm bias starts from sleep: VBP within 1 % of its final current after enable | <= 1000 ns | 114 | 140 | 96.13 | extracted op-amp and array; bias schematic |
-| sndr: SNDR of a -1 dBFS sine on the model, parameters from the block benches, with mismatch | >= 45 dB | 47.76 (30 samples) | 47.98 (30 samples) | 47.35 (30 samples) | model, parameters from extracted op-amp and array and schematic comparators |
-| supply_current: Supply current while converting | <= 0.36 mA | 0.1347 | - | - | whole converter: extracted op-amp and array, other blocks schematic, sequencer RTL |
-| powerdown_current: Power-down current of the analog blocks, from the supply and the references | <= 2 uA | - | - | 0.486 | whole converter, as wake |
+| opamp_stability: Loop phase margin of the residue amplifier in the flip-around stage, at outputs 0.3, 0.6 and 0.9 V | >= 60 deg | 89.98 | 91.63 | 87.12 | extracted op-amp and bias |
+| bias_startup: The constant-gm bias starts from sleep: VBP within 1 % of its final current after enable | <= 1000 ns | 171.6 | 201.5 | 197.7 | extracted op-amp and bias |
+| sndr: SNDR of a -1 dBFS sine on the model, parameters from the block benches, with mismatch | >= 45 dB | 47.8 (30 samples) | 48.04 (30 samples) | 47.41 (30 samples) | model, parameters from the extracted blocks |
+| supply_current: Supply current while converting | <= 0.36 mA | 0.1413 | - | - | whole converter: extracted blocks, clkgen schematic, sequencer RTL |
+| powerdown_current: Power-down current of the analog blocks, from the supply and the references | <= 2 uA | - | - | 0.5255 | whole converter, as wake |
 | model_agreement: Model codes against transistor codes on the eight DC inputs | <= 1 LSB | 1 | 1 | 1 | model against the whole converter |
 | sequencer_bench: Self-checking sequencer bench around the model: failures | <= 0 | 0 | - | - | RTL, Icarus |
 | sequencer_reset: Icarus reset test of the sequencer: failures | <= 0 | 0 | - | - | RTL, Icarus |
-| sequencer_setup_slack: Sequencer through the OpenROAD flow on sg13g2_stdcell: worst setup slack | >= 0 ns | 0.3502 | - | - | OpenROAD flow on sg13g2_stdcell |
-| sequencer_hold_slack: Sequencer through the OpenROAD flow on sg13g2_stdcell: worst hold slack | >= 0 ns | 0.1251 | - | - | OpenROAD flow on sg13g2_stdcell |
+| sequencer_setup_slack: Sequencer through the OpenROAD flow on sg13g2_stdcell: worst setup slack | >= 0 ns | 18.85 | - | - | OpenROAD flow on sg13g2_stdcell |
+| sequencer_hold_slack: Sequencer through the OpenROAD flow on sg13g2_stdcell: worst hold slack | >= 0 ns | 0.1271 | - | - | OpenROAD flow on sg13g2_stdcell |
 | sequencer_drc: Sequencer through the OpenROAD flow on sg13g2_stdcell: DRC violations of the final GDS | <= 0 | 0 | - | - | OpenROAD flow on sg13g2_stdcell |
-| sndr_stretch: SNDR of a -1 dBFS sine on the model, with mismatch (stretch) | >= 47 dB (stretch) | 47.76 (30 samples) | 47.98 (30 samples) | 47.35 (30 samples) | model, parameters from extracted op-amp and array and schematic comparators |
+| sndr_stretch: SNDR of a -1 dBFS sine on the model, with mismatch (stretch) | >= 47 dB (stretch) | 47.8 (30 samples) | 48.04 (30 samples) | 47.41 (30 samples) | model, parameters from the extracted blocks |
 | fast_wake_match: Two-clock wait: first conversion against the tenth, inputs 0.35 V and 0.85 V (stretch) | <= 1 LSB (stretch) | 0 | 0 | 0 | whole converter, as wake |
 | fast_wake_time: Two-clock wait: valid first code after enable (stretch) | <= 3.0 us (stretch) | 2.85 | 2.85 | 2.85 | whole converter, as wake |
 | offset: Offset from the DC inputs, untrimmed (reported) | reported (LSB) | -1 | -1 | -1 | whole converter, as wake |
 | gain_error: Gain error from the DC inputs, untrimmed (reported) | reported (LSB) | 1 | 1 | 1 | whole converter, as wake |
-| opamp_area: Residue amplifier, drawn (reported) | reported (um2) | 3496 | - | - | drawn layout, bounding box |
+| opamp_area: Residue amplifier, drawn (reported) | reported (um2) | 3621 | - | - | drawn layout, bounding box |
 | caps_area: Common-centroid capacitor array, drawn (reported) | reported (um2) | 6451 | - | - | drawn layout, bounding box |
 
 <!-- end of results table -->
@@ -128,17 +141,21 @@ codes over the 30 samples, a long spectrum) are in doc/model_records.md.
 ## Curves
 
 - Transfer and INL of the eight DC inputs at tt, ss_cold and ff_hot (dc_sweep; the run named in
-  [Results](#results), extracted op-amp and capacitor array):
+  [Results](#results), every block but the clock generator extracted):
   ![dc transfer](img/dc_transfer_vs_vin.png)
 - Settling of the three gain-of-two steps against the +-1 mV band and the 100 ns limit (settle;
-  the run named in [Results](#results), tt, ss_cold, ff_hot, extracted op-amp and capacitor array):
+  the run named in [Results](#results), tt, ss_cold, ff_hot, every block but the clock generator extracted):
   ![settling](img/settle_step.png)
 - Settling time and first overshoot against Cc at each corner (`make cc_sweep`,
   doc/settling_vs_cc.csv; taken with the earlier 200 fF sets, before the 340 fF sets of
   doc/failures.md F33, and not run again since): ![settling vs Cc](img/settling_vs_cc.png)
 - The model's spectrum at the worst corner, ff_hot sample 7 (`make model_records` on 3d9c0de,
   doc/model_records.md): ![spectrum](img/model_spectrum.png)
-- The two layouts: ![op-amp](img/layout_opamp.png) ![capacitor array](img/layout_caps.png)
+- The seven layouts (`make layout`, the run named in [Results](#results)):
+  ![op-amp](img/layout_opamp.png) ![capacitor array](img/layout_caps.png)
+  ![bias](img/layout_bias.png) ![upper comparator](img/layout_cmpn.png)
+  ![lower comparator](img/layout_cmpp.png) ![ladder](img/layout_ladder.png)
+  ![switches](img/layout_switches.png)
 
 ## Changes from the published design
 
@@ -153,22 +170,43 @@ resistor": the nulling resistor M8 biased by the replica M9-M11). Pufcyc changes
 | PMOS input pair, wells at the common source | the virtual ground is VR0 = 0.3 V, too low for an NMOS pair's tail at 1.14 V |
 | load: the flip-around stage, Cs = Cf = 340 fF, about 0.9 pF with the other set and the comparators, not 10 pF | the op-amp drives only the capacitor sets and the comparators |
 | compensation for the shortest settling to 0.1 %, not a 60 deg phase margin | the step must settle within 1 mV in 100 ns; *The voltage-mode operational amplifier (course)*, 4.3.2 "Settling time", gives the fastest two-pole settling when the first overshoot just equals the error band, and 4.4 "Stability in terms of phase margin" the matching margin (about 74 deg for 0.1 %) |
-| the measured loop differs from that plan | The settle sweep (`make cc_sweep`, doc/settling_vs_cc.csv, extracted op-amp and array) shows a more damped loop than the plan's Q = 0.55, 74 deg, 25 MHz: phase margin 85-92 deg (opamp_ac), unity gain 16.3-16.4 MHz at tt. At Cc = 15 um the worst corner settles sooner (70.9 ns at ss_cold) only by ringing down inside the band after a first overshoot of 8.6-12 %; from 21 um the first overshoot stays below 0.34 % and 21 um is the fastest well-damped point at the worst corner (76.8 ns at ss_cold). The optimum is not flat: 14 % less Cc costs 11 % at ss_cold, 14 % more costs 53 %. That sweep was taken with 200 fF sets; with the 340 fF sets of the ratio budget, settling at ss_cold takes 92.5 ns at 21 um and 91.2 ns at 23 um (trial runs of the settle bench, doc/failures.md F33): 21 um stays within about 1 ns of the optimum |
+| the measured loop differs from that plan | The settle sweep (`make cc_sweep`, doc/settling_vs_cc.csv, extracted op-amp and array, with the earlier 200 fF sets and bias) showed a more damped loop than the plan's Q = 0.55, 74 deg, 25 MHz, and an optimum that is not flat. With the 340 fF sets and the repaired bias, Cc was chosen again on working copies of that sweep (doc/failures.md F38): 21 um overshot 0.7 % on the up step (96.3 ns at ss_cold); 23 um settles the nominal sample fastest (81.6 ns) but rings across the 1 mV band on 4 of 30 mismatch samples at ss_cold (up to 96.5 ns); 23.5 um holds every sample within 92.9 ns there. Cc is 23.5 um; the loop's phase margin is 87-94 deg (opamp_ac). The sweep's record itself is still the 200 fF one |
 | DC gain 60 dB, not 70 | a flip-around stage's finite-gain error mostly scales signal and reference alike; 60 dB costs about 0.3 LSB |
 | self-cascode NMOS (M3, M4, M6, M11) | the kit's short NMOS have an Early voltage of about 2 V: a single device gives about 30 dB a stage |
 | nulling resistor: triode NMOS M8 with an NMOS replica on long, low-threshold devices | Rz tracks 1/gm6 over corners and output level (Rz gm6 5.3-6.2); the replica keeps 0.16 V of headroom at 1.14 V, -40 C |
 | constant-gm bias (beta multiplier) | GB = gm1/Cc holds over process and temperature |
+| the beta multiplier's mirrors long and in strong inversion (NMOS 1 x 5 um, K = 16), every mirror of the op-amp's current in common centroid | with 1 x 1 um NMOS in weak inversion and 80 mV across Rb, the op-amp's current moved with sigma 15 % over mismatch and a slow-cold part in seven missed the settling limit (doc/failures.md F35); now sigma 2.5 % at ss_cold |
 | second stage current above the tail's (I7 > I5 (1 + CL/Cc)) | the second stage never slews slower than the first |
 | comparator thresholds at 0.525 and 0.675 V | the centre of the 1.5-bit redundancy window: +-75 mV of room for offset, kick-back and early decisions |
+
+## Bias and mismatch
+
+The op-amp's current passes three mirrors of the bias cell (its beta multiplier's NMOS and
+PMOS pairs, the output branch against the VBN diode, the VBP diode into the op-amp's M5 and
+M7); their mismatch moves the current, and the settling time about as I^-0.65. Over 30
+mismatch samples the op-amp's supply has a sigma of 1.90 / 2.52 / 1.52 % of its mean at tt /
+ss_cold / ff_hot (row opamp_current_sigma, budget 3 %), and the model bench's two full-scale
+steps settle within 85.1 / 92.9 / 81.5 ns on every sample (rows settling_mismatch_up and
+_down, 100 ns): the worst is ss_cold sample 10, 7.1 % inside the limit.
+
+The low-power mode of a later release scales this bias: it will widen the VBP diode fourfold
+(twelve more 6 / 1 um units behind a PMOS switch at their source), so the core and the NMOS
+mirrors keep their currents and their sigma, and the op-amp runs at a quarter of its current;
+its sigma is then the core's and the NMOS output mirror's as now, with the VBP diode's term
+smaller.
 
 ## What is not met
 
 Every row of the specification, stretch rows too, and every row of the project's own is met in
 the run named in [Results](#results). Not met, and printed by CI from `signoff/pending`: the
-plan's CI budget of 150 core-minutes for the whole sign-off run (doc/design_review.rst, R9;
-the README records each bench's time).
+plan's CI budgets, 150 core-minutes for the whole sign-off run and 40 minutes for `bash .ci/run`
+on eight cores (doc/design_review.rst, R9; the README records each bench's time).
 
-Margins to know: settling at ss_cold takes 92.5 of 100 ns since the capacitor sets grew to
-340 fF for the ratio budget (76.8 ns with 200 fF sets, doc/failures.md F33), and the set B
-ratio sigma meets its 0.1 % budget at the project's fixed seed with 0.099 %; on six other
-seeds, one figure in 14 was above 0.1 % (trial runs, doc/failures.md F33).
+Margins to know, at the worst corner and sample: settling on the mismatch samples 92.9 of
+100 ns (ss_cold; 86.6 ns on the nominal sample); the bias supply 28.95 of 30 uA and the op-amp's
+170.8 of 180 uA at ff_hot; the drawn lower comparator decides in 18.5 of 20 ns in circuit at
+ss_cold (19.7 ns alone, from ideal sources), and the drawn comparators carry built-in offsets of
+up to 6.8 mV from their wiring (doc/failures.md F36), inside their 15 mV threshold rows; the
+set B ratio sigma meets its 0.1 % budget at the project's fixed seed with 0.099 %; on six other
+seeds, one figure in 14 was above 0.1 % (trial runs, doc/failures.md F33). The clock generator
+is not drawn yet.
