@@ -376,7 +376,8 @@ def main():
         lib = ROOT / "build/cosim/pufcyc_seq.so"
         if not lib.exists():
             sys.exit(f"model_dc: {lib} is missing (make)")
-        ngspice("dc_sweep", project_deck("benches/dc_sweep.sp"), minutes=40)
+        # about 10 minutes quiet, three times that at load 13; the bench's own cap is 90
+        ngspice("dc_sweep", project_deck("benches/dc_sweep.sp"), minutes=80)
         plot = read_plot(str(Path(env("SIGNOFF_DIR")) / "dc_sweep.raw"))
         _, codes = codes_at_valid(plot, float(env("SIGNOFF_VDD")) / 2)
         if len(codes) < len(DC_VINS):

@@ -5,7 +5,7 @@
 * Ron at ss, -40 C, 1.14 V, full gate drive (switches bench, R4); target Ron x load <= 2 ns
 * (680 fF on a top, 340 fF on a bottom). Junctions: as = ad = W x 0.34 um,
 * ps = pd = 2 (W + 0.34 um), one finger. Sleep at ff_hot (OUT and INN at VSS, VIN at 0.9 V):
-* 61 nA from VIN and the references (switches bench).
+* 127 nA from VIN and the references (switches bench, CI run of 1e0180d; limit 150 nA).
 
 * ---- set A ----
 * top to VR0, the sampling switch (opens first): 680 fF top, 1.0 kOhm -> 0.7 ns; its charge
