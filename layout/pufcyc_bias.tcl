@@ -1,4 +1,5 @@
 # Pufcyc constant-gm bias layout (Magic)
+set here [file dirname [file normalize [info script]]] ;# layout/, for extblock.py
 
 load pufcyc_bias -force
 drc off
@@ -442,16 +443,5 @@ gds write pufcyc_bias_magic.gds
 # Magic writes rppd without EXTBlock (111/0), which the kit's DRC and Magic's own GDS
 # reading need to see the resistor: one block over both strips, 0.18 um round their poly
 set py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
-puts [exec $py -c {
-import sys
-import klayout.db as db
-src, dst = sys.argv[1:3]
-x1, y1, x2, y2 = (float(v) for v in sys.argv[3:7])
-ly = db.Layout()
-ly.read(src)
-top = ly.top_cell()
-top.shapes(ly.layer(111, 0)).insert(db.DBox(x1, y1, x2, y2))
-ly.write(dst)
-print(f"pufcyc_bias.tcl: EXTBlock {x1:.2f} {y1:.2f} {x2:.2f} {y2:.2f} in {top.name}")
-} [file normalize pufcyc_bias_magic.gds] $::env(GDS_OUT) {*}$ext]
+puts "pufcyc_bias.tcl: [exec $py [file join $here extblock.py] [file normalize pufcyc_bias_magic.gds] $::env(GDS_OUT) {*}$ext]"
 quit -noprompt

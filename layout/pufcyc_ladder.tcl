@@ -1,4 +1,5 @@
 # Pufcyc threshold ladder layout (Magic)
+set here [file dirname [file normalize [info script]]] ;# layout/, for extblock.py
 
 load pufcyc_ladder -force
 drc off
@@ -301,16 +302,5 @@ gds write pufcyc_ladder_magic.gds
 # Magic writes rppd without EXTBlock (111/0), which the kit's DRC and Magic's own GDS
 # reading need to see the resistors: one block over the row, 0.18 um round every strip's poly
 set py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
-puts [exec $py -c {
-import sys
-import klayout.db as db
-src, dst = sys.argv[1:3]
-x1, y1, x2, y2 = (float(v) for v in sys.argv[3:7])
-ly = db.Layout()
-ly.read(src)
-top = ly.top_cell()
-top.shapes(ly.layer(111, 0)).insert(db.DBox(x1, y1, x2, y2))
-ly.write(dst)
-print(f"pufcyc_ladder.tcl: EXTBlock {x1:.2f} {y1:.2f} {x2:.2f} {y2:.2f} in {top.name}")
-} [file normalize pufcyc_ladder_magic.gds] $::env(GDS_OUT) {*}$ext]
+puts "pufcyc_ladder.tcl: [exec $py [file join $here extblock.py] [file normalize pufcyc_ladder_magic.gds] $::env(GDS_OUT) {*}$ext]"
 quit -noprompt
