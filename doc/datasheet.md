@@ -128,6 +128,22 @@ mismatch sample where the row has samples). 'not measured' means the run printed
 
 <!-- end of results table -->
 
+Margin of each binding row at its worst corner and mismatch sample (the same run; the table
+above gives each corner):
+
+| row | limit | worst | where | margin |
+|---|---|---|---|---|
+| settling (nominal sample) | <= 100 ns | 86.6 ns | ss_cold, up step | 13.4 % |
+| settling on every mismatch sample (settling_mismatch_up, _down) | <= 100 ns | 92.9 ns | ss_cold sample 10, up step | 7.1 % |
+| opamp_gain | >= 60 dB | 65.4 dB (62.6 dB at ff, 1.14 V, 105 C) | ff_hot | 9.0 % (4.4 %) |
+| first_vs_tenth | <= 1 LSB | 0 | every corner | 1 LSB |
+| first_code_time | <= 3.5 us | 3.3505 us | ss_cold | 4.3 % |
+| dc_linearity | <= 2 LSB | 0.714 LSB | ss_cold; ff at 1.14 V, 105 C | 64 % |
+| sndr (30 samples a corner) | >= 45 dB | 47.42 dB | ff_hot sample 26 | 2.4 dB |
+| supply_current | <= 0.36 mA | 0.141 mA | tt | 61 % |
+| powerdown_current | <= 2 uA | 0.526 uA | ff_hot | 74 % |
+| model_agreement | <= 1 LSB | 1 LSB | every corner | 0 |
+
 SNDR comes from the behavioural model (`pufcyc/model.py`), not from a transient of the whole
 converter: the bench `model` measures, at each corner and mismatch sample, the comparators' trip
 levels in circuit, the capacitor ratios of the extracted array, the op-amp's gain, feedback
@@ -183,8 +199,8 @@ resistor": the nulling resistor M8 biased by the replica M9-M11). Pufcyc changes
 
 The op-amp's current passes three mirrors of the bias cell (its beta multiplier's NMOS and
 PMOS pairs, the output branch against the VBN diode, the VBP diode into the op-amp's M5 and
-M7); their mismatch moves the current, and the settling time about as I^-0.65. Over 30
-mismatch samples the op-amp's supply has a sigma of 1.90 / 2.52 / 1.52 % of its mean at tt /
+M7); their mismatch moves the current, and the settling time about as I^-0.65. In the run
+named in [Results](#results), over 30 mismatch samples the op-amp's supply has a sigma of 1.90 / 2.52 / 1.52 % of its mean at tt /
 ss_cold / ff_hot (row opamp_current_sigma, budget 3 %), and the model bench's two full-scale
 steps settle within 85.1 / 92.9 / 81.5 ns on every sample (rows settling_mismatch_up and
 _down, 100 ns): the worst is ss_cold sample 10, 7.1 % inside the limit.
