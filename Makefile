@@ -3,7 +3,8 @@
 # `make example [VIN=0.35]` converts one input at the typical corner and prints the code.
 # `make test` runs the tests that CI runs: pytest, then the whole sign-off run.
 # `make layout` runs the Magic Tcl scripts of layout/ and writes build/gds/NAME.gds.
-# `make cc_sweep`, `make crossings`, `make mismatch_dc`, `make model_records`: longer runs outside CI, recorded in doc/.
+# `make cc_sweep`, `make crossings`, `make mismatch_dc`, `make offset_mc`, `make model_records`: longer
+# runs outside CI, recorded in doc/.
 # `make datasheet RUN=... RUN_NAME=...`: the datasheet's curves and results table from a run.
 BUILD   := build/cosim
 VENV    := build/venv
@@ -66,6 +67,9 @@ crossings: setup all layout
 mismatch_dc: setup all layout
 	$(RUNENV) python scripts/mismatch_dc.py -n 4 -j 2
 
+offset_mc: setup all layout
+	$(RUNENV) python scripts/offset_mc.py -n 30 -j 3
+
 model_records: setup all layout
 	$(RUNENV) python scripts/model_records.py -j 2
 
@@ -94,4 +98,4 @@ lint:
 clean:
 	rm -rf $(BUILD)
 
-.PHONY: all setup example test lint clean layout cc_sweep crossings mismatch_dc datasheet model_records
+.PHONY: all setup example test lint clean layout cc_sweep crossings mismatch_dc offset_mc datasheet model_records
