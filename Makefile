@@ -23,6 +23,8 @@ all: $(BUILD)/pufcyc_seq.so
 # Each script runs in its own folder under build/gds and writes $$GDS_OUT.
 layout: $(GDS)
 
+# the layout scripts draw with the procedures of layout/common.tcl
+$(GDS): layout/common.tcl
 # pufcyc_cmpp.tcl draws with the procedures of pufcyc_cmpn.tcl
 build/gds/pufcyc_cmpp.gds: layout/pufcyc_cmpn.tcl
 # the rppd blocks get EXTBlock from layout/extblock.py

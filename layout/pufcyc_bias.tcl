@@ -1,75 +1,8 @@
 # Pufcyc constant-gm bias layout (Magic)
-set here [file dirname [file normalize [info script]]] ;# layout/, for extblock.py
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 load pufcyc_bias -force
 drc off
-
-# ---- helpers ----
-proc q {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
-proc rect {layer x1 y1 x2 y2} {
-    box values [q $x1]um [q $y1]um [q $x2]um [q $y2]um
-    paint $layer
-}
-# via with square pads: lower metal, cut type, upper metal, pad size
-proc via {x y lo cut hi {pad 0.3} {cs 0.2}} {
-    set h [expr {$pad / 2.0}]
-    set c [expr {$cs / 2.0}]
-    rect $lo [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    rect $hi [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    rect $cut [expr {$x - $c}] [expr {$y - $c}] [expr {$x + $c}] [expr {$y + $c}]
-}
-proc pin {name layer x y} {
-    box values [q [expr {$x - 0.1}]]um [q [expr {$y - 0.1}]]um [q [expr {$x + 0.1}]]um [q [expr {$y + 0.1}]]um
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
-proc lmin {v} { return [tcl::mathfunc::min {*}$v] }
-proc lmax {v} { return [tcl::mathfunc::max {*}$v] }
-
-# Geometry of a generated device (cell coordinates, um): paint bbox, S/D contact strips
-# {x ylo yhi} and the gate contacts' box, read back from the .mag that Magic writes
-proc geom {type params} {
-    global GEOM
-    set key "$type $params"
-    if {[info exists GEOM($key)]} { return $GEOM($key) }
-    box values -2000um -2000um -2000um -2000um
-    magic::gencell sg13g2::$type geomprobe {*}$params
-    set cd [instance list celldef]
-    writeall force $cd
-    select cell geomprobe
-    delete
-    set fp [open $cd.mag]
-    set sq 0.01
-    set sec ""
-    set bb {1e9 1e9 -1e9 -1e9}
-    set strips {}
-    set g {1e9 1e9 -1e9 -1e9}
-    set pb {1e9 1e9 -1e9 -1e9}
-    foreach ln [split [read $fp] "\n"] {
-        if {[regexp {^magscale (\d+) (\d+)} $ln -> ma mb]} { set sq [expr {0.01 * $ma / $mb}] }
-        if {[regexp {^<< (\S+) >>} $ln -> sec]} { continue }
-        if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $ln -> a b c d]} { continue }
-        if {$sec eq "checkpaint"} { continue }
-        set a [expr {$a * $sq}]; set b [expr {$b * $sq}]
-        set c [expr {$c * $sq}]; set d [expr {$d * $sq}]
-        lassign $bb x1 y1 x2 y2
-        set bb [list [expr {min($x1,$a)}] [expr {min($y1,$b)}] [expr {max($x2,$c)}] [expr {max($y2,$d)}]]
-        if {$sec eq "ndiffc" || $sec eq "pdiffc"} { lappend strips [list [expr {($a + $c) / 2.0}] $b $d] }
-        if {$sec eq "poly"} {
-            lassign $pb x1 y1 x2 y2
-            set pb [list [expr {min($x1,$a)}] [expr {min($y1,$b)}] [expr {max($x2,$c)}] [expr {max($y2,$d)}]]
-        }
-        if {$sec eq "polycont"} {
-            lassign $g x1 y1 x2 y2
-            set g [list [expr {min($x1,$a)}] [expr {min($y1,$b)}] [expr {max($x2,$c)}] [expr {max($y2,$d)}]]
-        }
-    }
-    close $fp
-    set GEOM($key) [list $bb [lsort -real -index 0 $strips] $g $pb]
-    return $GEOM($key)
-}
 
 # ---- devices in rows, stubs into channels ----
 # A row's S/D strips run on Metal1 into the channel on one side (sd), its gates into the
@@ -88,7 +21,7 @@ proc mpar {mode} {
 proc devc {name type w l xc y mode sdch gch nets gnet {extra {}}} {
     global STUBS BBOX
     set params [concat [list w $w l $l nf 1] [mpar $mode] $extra]
-    lassign [geom $type $params] bb strips g pb
+    lassign [geom $type $params {bbox strips pcbox polybox}] bb strips g pb
     lassign $bb bx1 by1 bx2 by2
     set s0 [lindex $strips 0]
     if {$mode eq "down"} { set dy [expr {$y - [lindex $s0 1]}] } else { set dy [expr {$y - [lindex $s0 2]}] }
@@ -189,7 +122,7 @@ set ytop_n1g [chan n1g [expr {$yrb0 + 2.2 + 1.0 + 1.0}]]
 set cols {D C A B C C B A C D}
 array set CNET {A {X1 VBPC XMN1} B {X2 VBN XMN2} C {XO VBP XMNO}}
 set cp 6.2
-lassign [geom sg13_lv_nmos [concat {w 0.5 l 5 nf 1} [mpar up]]] n1bb n1st n1g
+lassign [geom sg13_lv_nmos [concat {w 0.5 l 5 nf 1} [mpar up]] {bbox strips pcbox}] n1bb n1st n1g
 # lower units: gate contacts' bottom 0.6 um over the last track of n1g
 set y_n1 [expr {$ytop_n1g + 0.6 - [lindex $n1g 1] + [lindex $n1st 0 2]}]
 set y_n1top $y_n1
@@ -230,7 +163,7 @@ set y_p1 [expr {$ytop_np + 0.8}]
 set pp 2.4       ;# unit pitch
 set gt 0.6       ;# device to tie column
 set xcen [expr {([lindex $XCOL 0] + [lindex $XCOL end]) / 2.0}]
-lassign [geom sg13_lv_pmos [concat {w 10 l 1.33 nf 1} [mpar down]]] p1bb p1st p1g
+lassign [geom sg13_lv_pmos [concat {w 10 l 1.33 nf 1} [mpar down]] {bbox strips pcbox}] p1bb p1st p1g
 set p1hw [expr {([lindex $p1bb 2] - [lindex $p1bb 0]) / 2.0}]
 set p1h 4.0      ;# tie columns' contact length
 # island: DV MP1 DV centred at xcen, ties pp/2 + ... beyond
@@ -339,7 +272,7 @@ set ytop_p2g [chan p2g [expr {$gy_p2 + 0.6}]]
 # Each strip turned to lie along x; their left heads are VDD (lower) and NR (upper), their
 # right heads joined on Metal1; Metal2 from the left heads to the spines.
 set rpar {w 1 l 55 guard 0 bar 0 vias 0}
-lassign [geom rppd $rpar] rbb rst rpc
+lassign [geom rppd $rpar {bbox strips pcbox}] rbb rst rpc
 lassign $rbb rx1 ry1 rx2 ry2
 set rlen [expr {$ry2 - $ry1}]
 set rwid [expr {$rx2 - $rx1}]
@@ -368,34 +301,15 @@ set ring_l 0.0
 set ring_b 0.0
 set ring_r [expr {[lmax [list $xn_end $xp1_r $xp2_r [expr {$SPX(VBN) + 0.4}]]] + 1.0}]
 set ring_t [expr {$ytop_p2g + 1.0}]
-foreach {x1 y1 x2 y2} [list $ring_l $ring_b $ring_r [expr {$ring_b + $ring_w}] \
-        $ring_l [expr {$ring_t - $ring_w}] $ring_r $ring_t \
-        $ring_l $ring_b [expr {$ring_l + $ring_w}] $ring_t \
-        [expr {$ring_r - $ring_w}] $ring_b $ring_r $ring_t] {
-    rect ptap $x1 $y1 $x2 $y2
-    rect metal1 $x1 $y1 $x2 $y2
-    rect ptapc [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
-}
+ring $ring_l $ring_b $ring_r $ring_t $ring_w
 
 # ---- tie columns ----
-foreach t $TAPS {
-    lassign $t kind xc ylo yhi
-    rect $kind [expr {$xc - 0.18}] [expr {$ylo - 0.1}] [expr {$xc + 0.18}] [expr {$yhi + 0.1}]
-    if {$kind eq "psd"} { set ct psc } else { set ct nsc }
-    rect metal1 [expr {$xc - 0.13}] $ylo [expr {$xc + 0.13}] $yhi
-    rect $ct [expr {$xc - 0.08}] $ylo [expr {$xc + 0.08}] $yhi
-}
+foreach t $TAPS { tiecol {*}$t }
 
 # ---- stubs, tracks, spines ----
 foreach s $STUBS {
     lassign $s ch net sx sy
-    set yt [ty $ch $net]
-    if {$yt > $sy} {
-        rect metal1 [expr {$sx - 0.13}] [expr {$sy - 0.02}] [expr {$sx + 0.13}] [expr {$yt + 0.15}]
-    } else {
-        rect metal1 [expr {$sx - 0.13}] [expr {$yt - 0.15}] [expr {$sx + 0.13}] [expr {$sy + 0.02}]
-    }
-    via $sx $yt metal1 via1 metal2
+    stub $sx $sy [ty $ch $net]
     lappend TX($ch,$net) $sx
 }
 foreach k [array names TX] {
@@ -438,10 +352,7 @@ select top cell
 puts "pufcyc_bias.tcl: bbox [box values], [format %.2f [expr {$ring_r - $ring_l}]] x [format %.2f [expr {$ring_t - $ring_b}]] um"
 catch {cellname delete "(UNNAMED)"}
 writeall force
-gds write pufcyc_bias_magic.gds
-
-# Magic writes rppd without EXTBlock (111/0), which the kit's DRC and Magic's own GDS
-# reading need to see the resistor: one block over both strips, 0.18 um round their poly
-set py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
-puts "pufcyc_bias.tcl: [exec $py [file join $here extblock.py] [file normalize pufcyc_bias_magic.gds] $::env(GDS_OUT) {*}$ext]"
+# Magic's GDS beside the .mag files; $GDS_OUT (from `make`) with one EXTBlock over both
+# strips, 0.18 um round their poly
+puts "pufcyc_bias.tcl: [gds_extblock pufcyc_bias_magic.gds $ext]"
 quit -noprompt

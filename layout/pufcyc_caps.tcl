@@ -1,20 +1,10 @@
 # Pufcyc capacitor array layout (Magic)
 
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
 load pufcyc_caps -force
 drc off
 snap internal
-
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-proc pin {name layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
 
 # unit: MIM 7.46 x 7.46 (85 fF; Cs/Cf sigma 0.095 %, 5.72 gave 0.12 %); generator's Metal5
 # plate uw + 1.2, TopMetal1 uw - 0.4 (inset 0.8)
@@ -184,34 +174,24 @@ for {set i 1} {$i <= 4} {incr i} {
 # ---- substrate tie: p+ ring, Metal1; a via stack from the north-west dummy's tie ----
 set rx0 [expr {$xw - 1.0}]; set rx1 [expr {$W + 2.4}]
 set ry0 [expr {[busy 3] - 2.0}]; set ry1 [expr {$H + 2.4}]
-foreach {x1 y1 x2 y2} [list $rx0 $ry0 $rx1 [expr {$ry0 + 0.6}] $rx0 [expr {$ry1 - 0.6}] $rx1 $ry1 \
-        $rx0 $ry0 [expr {$rx0 + 0.6}] $ry1 [expr {$rx1 - 0.6}] $ry0 $rx1 $ry1] {
-    rect ptap $x1 $y1 $x2 $y2
-    rect m1 $x1 $y1 $x2 $y2
-}
-foreach {x1 y1 x2 y2} [list [expr {$rx0 + 0.15}] [expr {$ry0 + 0.15}] [expr {$rx1 - 0.15}] [expr {$ry0 + 0.45}] \
-        [expr {$rx0 + 0.15}] [expr {$ry1 - 0.45}] [expr {$rx1 - 0.15}] [expr {$ry1 - 0.15}] \
-        [expr {$rx0 + 0.15}] [expr {$ry0 + 0.15}] [expr {$rx0 + 0.45}] [expr {$ry1 - 0.15}] \
-        [expr {$rx1 - 0.45}] [expr {$ry0 + 0.15}] [expr {$rx1 - 0.15}] [expr {$ry1 - 0.15}]] {
-    rect ptapc $x1 $y1 $x2 $y2
-}
+ring $rx0 $ry0 $rx1 $ry1
 set sx 0.15; set sy [expr {$H + 0.45}]
 foreach v {via4 via3 via2 via1} { rect $v $sx $sy [expr {$sx + 0.5}] [expr {$sy + 0.5}] }
 rect m1 $sx $sy [expr {$sx + 0.5}] $ry1
 
 # ---- ports, labels inside their metal ----
 set ya [cy 0]; set yb5 [cy 5]
-pin A_TOP m7 [expr {[cx 1] - 0.5}] [expr {$ya - 0.5}] [expr {[cx 1] + 0.5}] [expr {$ya + 0.5}]
+pinbox A_TOP m7 [expr {[cx 1] - 0.5}] [expr {$ya - 0.5}] [expr {[cx 1] + 0.5}] [expr {$ya + 0.5}]
 foreach n {A_CS A_CF} {
     set y [busy $busn($n)]
-    pin $n m4 $xw [expr {$y - 0.15}] [expr {$xw + 0.3}] [expr {$y + 0.15}]
+    pinbox $n m4 $xw [expr {$y - 0.15}] [expr {$xw + 0.3}] [expr {$y + 0.15}]
 }
-pin B_TOP m7 [expr {[cx 4] - 0.5}] [expr {$yb5 - 0.5}] [expr {[cx 4] + 0.5}] [expr {$yb5 + 0.5}]
+pinbox B_TOP m7 [expr {[cx 4] - 0.5}] [expr {$yb5 - 0.5}] [expr {[cx 4] + 0.5}] [expr {$yb5 + 0.5}]
 foreach n {B_CS B_CF} {
     set y [busy $busn($n)]
-    pin $n m4 $xw [expr {$y - 0.15}] [expr {$xw + 0.3}] [expr {$y + 0.15}]
+    pinbox $n m4 $xw [expr {$y - 0.15}] [expr {$xw + 0.3}] [expr {$y + 0.15}]
 }
-pin VSS m6 [expr {[ux 0] + 1.0}] [expr {[cy 0] - 0.5}] [expr {[ux 0] + 2.0}] [expr {[cy 0] + 0.5}]
+pinbox VSS m6 [expr {[ux 0] + 1.0}] [expr {[cy 0] - 0.5}] [expr {[ux 0] + 2.0}] [expr {[cy 0] + 0.5}]
 
 select top cell
 puts "pufcyc_caps bbox (um): [box values]"

@@ -2,64 +2,8 @@
 # The drawing procedures below also draw pufcyc_cmpp: layout/pufcyc_cmpp.tcl sets CMP_LIB
 # and sources this file for them.
 
-set sq 0.005 ;# Magic internal unit, um
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 set pitch 0.6 ;# track pitch (0.3 wide, 0.3 apart)
-
-proc q {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
-proc rect {layer x1 y1 x2 y2} {
-    box [q $x1]um [q $y1]um [q $x2]um [q $y2]um
-    paint $layer
-}
-# via with square pads: lower metal, cut type, upper metal
-proc via {x y lo cut hi {pad 0.3} {cs 0.2}} {
-    set h [expr {$pad / 2.0}]
-    set c [expr {$cs / 2.0}]
-    rect $lo [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    rect $hi [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    rect $cut [expr {$x - $c}] [expr {$y - $c}] [expr {$x + $c}] [expr {$y + $c}]
-}
-proc lmin {v} { return [tcl::mathfunc::min {*}$v] }
-proc lmax {v} { return [tcl::mathfunc::max {*}$v] }
-
-# Geometry of a generated device (cell coordinates, um): bbox, bbox without the
-# generator's own well, S/D contact strips and gate contacts, read back from the .mag
-# that Magic writes (as layout/pufcyc_opamp.tcl).
-proc geom {type params} {
-    global GEOM sq
-    set key "$type $params"
-    if {[info exists GEOM($key)]} { return $GEOM($key) }
-    box -2000um -2000um -2000um -2000um
-    magic::gencell sg13g2::$type geomprobe {*}$params
-    set cd [instance list celldef]
-    writeall force $cd
-    select cell geomprobe
-    delete
-    set fp [open $cd.mag]
-    set sec ""
-    set bb {1e9 1e9 -1e9 -1e9}
-    set body {1e9 1e9 -1e9 -1e9}
-    set strips {}
-    set gates {}
-    foreach ln [split [read $fp] "\n"] {
-        if {[regexp {^<< (\S+) >>} $ln -> sec]} { continue }
-        if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $ln -> a b c d]} { continue }
-        if {$sec eq "checkpaint"} { continue }
-        set a [expr {$a * $sq}]; set b [expr {$b * $sq}]
-        set c [expr {$c * $sq}]; set d [expr {$d * $sq}]
-        lassign $bb x1 y1 x2 y2
-        set bb [list [expr {min($x1,$a)}] [expr {min($y1,$b)}] [expr {max($x2,$c)}] [expr {max($y2,$d)}]]
-        if {$sec ne "nwell"} {
-            lassign $body x1 y1 x2 y2
-            set body [list [expr {min($x1,$a)}] [expr {min($y1,$b)}] [expr {max($x2,$c)}] [expr {max($y2,$d)}]]
-        }
-        if {$sec eq "ndiffc" || $sec eq "pdiffc"} { lappend strips [list [expr {($a + $c) / 2.0}] $b $d] }
-        if {$sec eq "polycont"} { lappend gates [list $a $b $c $d] }
-    }
-    close $fp
-    set strips [lsort -real -index 0 $strips]
-    set GEOM($key) [list $bb $body $strips $gates]
-    return $GEOM($key)
-}
 
 # ---- floor plan ----
 # Rows of single-finger devices, bottom to top; a row is {type orient left right}: type
@@ -117,7 +61,7 @@ proc placeitems {r type orient items x0} {
         }
         lassign $it name w l nets gnet
         set params [dparams $w $l $orient]
-        lassign [geom sg13_lv_$type $params] bb body strips gates
+        lassign [geom sg13_lv_$type $params {bbox body strips pcs}] bb body strips gates
         set dx [expr {$x - [lindex $body 0]}]
         lappend out [list dev $name $type $params $dx $nets $gnet $sdsc $gsc]
         set x [expr {[lindex $body 2] + $dx}]
@@ -153,7 +97,7 @@ proc cmp_draw {cell rows pairs selfnets ports} {
         lassign $p r orient kind
         if {$kind ne "dev"} { continue }
         lassign $p r orient kind name type params dx
-        lassign [geom sg13_lv_$type $params] bb body strips gates
+        lassign [geom sg13_lv_$type $params {bbox body strips pcs}] bb body strips gates
         set s0 [lindex $strips 0]
         set HT($r) [expr {max($HT($r), [lindex $s0 2] - [lindex $s0 1])}]
     }
@@ -170,7 +114,7 @@ proc cmp_draw {cell rows pairs selfnets ports} {
             continue
         }
         lassign $p r orient kind name type params dx nets gnet sdsc gsc
-        lassign [geom sg13_lv_$type $params] bb body strips gates
+        lassign [geom sg13_lv_$type $params {bbox body strips pcs}] bb body strips gates
         set s0 [lindex $strips 0]
         if {$orient eq "up"} { set dy [expr {-[lindex $s0 2]}] } else { set dy [expr {-[lindex $s0 1]}] }
         lappend DEVS [list $r $name $type $params [expr {[lindex $bb 0] + $dx}] [expr {[lindex $bb 1] + $dy}] \
@@ -407,11 +351,7 @@ proc cmp_draw {cell rows pairs selfnets ports} {
     }
     foreach t $TAPS {
         lassign $t r kind xc ylo yhi
-        set ylo [expr {$ylo + $YROW($r)}]; set yhi [expr {$yhi + $YROW($r)}]
-        rect $kind [expr {$xc - 0.18}] [expr {$ylo - 0.1}] [expr {$xc + 0.18}] [expr {$yhi + 0.1}]
-        if {$kind eq "psd"} { set ct psc } else { set ct nsc }
-        rect metal1 [expr {$xc - 0.13}] $ylo [expr {$xc + 0.13}] $yhi
-        rect $ct [expr {$xc - 0.08}] $ylo [expr {$xc + 0.08}] $yhi
+        tiecol $kind $xc [expr {$ylo + $YROW($r)}] [expr {$yhi + $YROW($r)}]
     }
     # one well over the PMOS rows (every PMOS body is VDD)
     set wx1 1e9; set wy1 1e9; set wx2 -1e9; set wy2 -1e9
@@ -431,14 +371,7 @@ proc cmp_draw {cell rows pairs selfnets ports} {
     # Metal1 stubs with Via1 onto their track
     foreach s $STUBS {
         lassign $s r sc net sx sy
-        set sy [expr {$sy + $YROW($r)}]
-        set yt $TY($sc,$net)
-        if {$yt > $sy} {
-            rect metal1 [expr {$sx - 0.13}] [expr {$sy - 0.02}] [expr {$sx + 0.13}] [expr {$yt + 0.15}]
-        } else {
-            rect metal1 [expr {$sx - 0.13}] [expr {$yt - 0.15}] [expr {$sx + 0.13}] [expr {$sy + 0.02}]
-        }
-        via $sx $yt metal1 via1 metal2
+        stub $sx [expr {$sy + $YROW($r)}] $TY($sc,$net)
     }
     # Metal2 tracks
     foreach k [array names TRACK] {
@@ -457,17 +390,11 @@ proc cmp_draw {cell rows pairs selfnets ports} {
         rect metal3 [expr {$mx - 0.15}] [expr {[lmin $ys] - 0.15}] [expr {$mx + 0.15}] [expr {[lmax $ys] + 0.15}]
     }
     # ports: labels on a Metal2 track of the net (box inside the metal), in the .subckt order
-    set i 1
     foreach pname $ports {
         set k ""
         foreach sc $SCORDER { if {[info exists TRACK($sc,$pname)]} { set k $sc,$pname; break } }
         if {$k eq ""} { error "cmp_draw: port $pname has no track" }
-        set lx [expr {[lindex $SPAN($k) 0] + 0.3}]
-        set yt $TY($k)
-        box [q [expr {$lx - 0.1}]]um [q [expr {$yt - 0.1}]]um [q [expr {$lx + 0.1}]]um [q [expr {$yt + 0.1}]]um
-        label $pname c metal2
-        port make $i
-        incr i
+        pin $pname metal2 [expr {[lindex $SPAN($k) 0] + 0.3}] $TY($k)
     }
     select top cell
     puts "$cell: bbox [box values], tracks [lmap sc $SCORDER {set NR($sc)}]"

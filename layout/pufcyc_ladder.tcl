@@ -1,74 +1,12 @@
 # Pufcyc threshold ladder layout (Magic)
-set here [file dirname [file normalize [info script]]] ;# layout/, for extblock.py
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 load pufcyc_ladder -force
 drc off
 
-# ---- helpers ----
-proc q {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
-proc rect {layer x1 y1 x2 y2} {
-    box values [q $x1]um [q $y1]um [q $x2]um [q $y2]um
-    paint $layer
-}
-# via with square pads: lower metal, cut type, upper metal, pad size
-proc via {x y lo cut hi {pad 0.3} {cs 0.2}} {
-    set h [expr {$pad / 2.0}]
-    set c [expr {$cs / 2.0}]
-    rect $lo [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    rect $hi [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    rect $cut [expr {$x - $c}] [expr {$y - $c}] [expr {$x + $c}] [expr {$y + $c}]
-}
 # M2 track from xa to xb at y
 proc m2 {xa xb y} {
     rect metal2 [expr {min($xa, $xb) - 0.15}] [expr {$y - 0.15}] [expr {max($xa, $xb) + 0.15}] [expr {$y + 0.15}]
-}
-# Metal1 stub from (x, y0) to a track at yt, Via1 there
-proc stub {x y0 yt {w 0.5}} {
-    set h [expr {$w / 2.0}]
-    rect metal1 [expr {$x - $h}] [expr {min($y0, $yt) - 0.15}] [expr {$x + $h}] [expr {max($y0, $yt) + 0.15}]
-    via $x $yt metal1 via1 metal2
-}
-proc pin {name layer x y} {
-    box values [q [expr {$x - 0.1}]]um [q [expr {$y - 0.1}]]um [q [expr {$x + 0.1}]]um [q [expr {$y + 0.1}]]um
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
-
-# Geometry of a generated device (cell coordinates, um): paint bbox, S/D contact strips
-# {x ylo yhi} and contact boxes on poly, read back from the .mag that Magic writes
-proc geom {type params} {
-    global GEOM
-    set key "$type $params"
-    if {[info exists GEOM($key)]} { return $GEOM($key) }
-    box values -2000um -2000um -2000um -2000um
-    magic::gencell sg13g2::$type geomprobe {*}$params
-    set cd [instance list celldef]
-    writeall force $cd
-    select cell geomprobe
-    delete
-    set fp [open $cd.mag]
-    set sq 0.01
-    set sec ""
-    set bb {1e9 1e9 -1e9 -1e9}
-    set strips {}
-    set pcs {}
-    foreach ln [split [read $fp] "\n"] {
-        if {[regexp {^magscale (\d+) (\d+)} $ln -> ma mb]} { set sq [expr {0.01 * $ma / $mb}] }
-        if {[regexp {^<< (\S+) >>} $ln -> sec]} { continue }
-        if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $ln -> a b c d]} { continue }
-        if {$sec eq "checkpaint"} { continue }
-        set a [expr {$a * $sq}]; set b [expr {$b * $sq}]
-        set c [expr {$c * $sq}]; set d [expr {$d * $sq}]
-        lassign $bb x1 y1 x2 y2
-        set bb [list [expr {min($x1,$a)}] [expr {min($y1,$b)}] [expr {max($x2,$c)}] [expr {max($y2,$d)}]]
-        if {$sec eq "ndiffc" || $sec eq "pdiffc"} { lappend strips [list [expr {($a + $c) / 2.0}] $b $d] }
-        if {$sec eq "polycont"} { lappend pcs [list $a $b $c $d] }
-    }
-    close $fp
-    set GEOM($key) [list $bb [lsort -real -index 0 $strips] $pcs]
-    return $GEOM($key)
 }
 # place a device with its paint bbox's lower left at (x, y); returns
 # {bbox-in-layout strips-in-layout gate-contact-box-in-layout}
@@ -152,8 +90,8 @@ for {set s 0} {$s < 11} {incr s} {
         rect metal1 [expr {$x - 0.5}] [expr {$ring_b - 0.6}] [expr {$x + 0.5}] [expr {$yhead_b + 0.15}]
         continue
     }
-    stub $x $yhead_t [ytop $TROW($nt)]
-    stub $x $yhead_b [ybot $BROW($nb)]
+    stub $x $yhead_t [ytop $TROW($nt)] 0.5 0.15
+    stub $x $yhead_b [ybot $BROW($nb)] 0.5 0.15
     lappend XT($nt) $x
     lappend XB($nb) $x
 }
@@ -217,9 +155,7 @@ set nw_x2 [expr {[lindex $p_bb 2] + 0.3}]
 lassign [placeat XMI1 sg13_lv_nmos [concat {w 0.5 nf 1} $mpar] [expr {$nw_x2 + 1.6}] $ydev] n_bb n_st n_g
 # well tie column
 set ytap_hi [expr {$ydev + 10.0}]
-rect nsd [expr {$xtap - 0.18}] [expr {$ydev - 0.1}] [expr {$xtap + 0.18}] [expr {$ytap_hi + 0.1}]
-rect metal1 [expr {$xtap - 0.13}] $ydev [expr {$xtap + 0.13}] $ytap_hi
-rect nsc [expr {$xtap - 0.08}] $ydev [expr {$xtap + 0.08}] $ytap_hi
+tiecol nsd $xtap $ydev $ytap_hi
 set nw_y1 [expr {min([lindex $sw_bb 1], [lindex $p_bb 1]) - 0.3}]
 set nw_y2 [expr {max([lindex $sw_bb 3], [lindex $p_bb 3], $ytap_hi + 0.5)}]
 rect nwell [expr {[lindex $sw_bb 0] - 0.3}] $nw_y1 $nw_x2 $nw_y2
@@ -228,25 +164,25 @@ set i 0
 foreach s $sw_st {
     lassign $s x yl yh
     if {$i % 2} { set n VR2 } else { set n T8 }
-    stub $x $yl [ybot $BROW($n)] 0.26
+    stub $x $yl [ybot $BROW($n)] 0.26 0.15
     lappend XB($n) $x
     incr i
 }
 lassign $sw_g gx1 gy1 gx2 gy2
 set y_enb_t [expr {$gy2 + 0.8}]
 set x_e [expr {$xtap + 1.2}]
-stub [expr {($gx1 + $gx2) / 2.0}] $gy2 $y_enb_t 0.26
+stub [expr {($gx1 + $gx2) / 2.0}] $gy2 $y_enb_t 0.26 0.15
 m2 [expr {($gx1 + $gx2) / 2.0}] $x_e $y_enb_t
 # inverter: drains on ENB (below), PMOS source and well tie on VDD (below), NMOS source to
 # the ring, gates on EN (above)
 set BROW(ENB) 0
 set BROW(VDD) 1
-lassign [lindex $p_st 0] x yl; stub $x $yl [ybot 0] 0.26; lappend XB(ENB) $x
-lassign [lindex $p_st 1] x yl; stub $x $yl [ybot 1] 0.26; lappend XB(VDD) $x
-lassign [lindex $n_st 0] x yl; stub $x $yl [ybot 0] 0.26; lappend XB(ENB) $x
+lassign [lindex $p_st 0] x yl; stub $x $yl [ybot 0] 0.26 0.15; lappend XB(ENB) $x
+lassign [lindex $p_st 1] x yl; stub $x $yl [ybot 1] 0.26 0.15; lappend XB(VDD) $x
+lassign [lindex $n_st 0] x yl; stub $x $yl [ybot 0] 0.26 0.15; lappend XB(ENB) $x
 lassign [lindex $n_st 1] x yl
 rect metal1 [expr {$x - 0.13}] [expr {$ring_b - 0.1}] [expr {$x + 0.13}] [expr {$yl + 0.1}]
-stub $xtap $ydev [ybot 1] 0.26; lappend XB(VDD) $xtap
+stub $xtap $ydev [ybot 1] 0.26 0.15; lappend XB(VDD) $xtap
 lappend XB(ENB) $x_e
 via $x_e [ybot 0] metal2 via2 metal3
 via $x_e $y_enb_t metal2 via2 metal3
@@ -255,7 +191,7 @@ set y_en [expr {max([lindex $p_g 3], [lindex $n_g 3]) + 0.8}]
 foreach g [list $p_g $n_g] {
     lassign $g a b c d
     set x [expr {($a + $c) / 2.0}]
-    stub $x $d $y_en 0.26
+    stub $x $d $y_en 0.26 0.15
     lappend XEN $x
 }
 m2 [lindex $XEN 0] [lindex $XEN 1] $y_en
@@ -267,19 +203,7 @@ foreach n [array names XT] { m2 [tcl::mathfunc::min {*}$XT($n)] [tcl::mathfunc::
 foreach n [array names XB] { m2 [tcl::mathfunc::min {*}$XB($n)] [tcl::mathfunc::max {*}$XB($n)] [ybot $BROW($n)] }
 
 # ---- substrate ring (VSS) ----
-foreach {x1 y1 x2 y2} [list $ring_l [expr {$ring_b - 0.6}] [expr {$ring_r + 0.6}] $ring_b \
-        $ring_l $ring_t [expr {$ring_r + 0.6}] [expr {$ring_t + 0.6}] \
-        $ring_l [expr {$ring_b - 0.6}] [expr {$ring_l + 0.6}] [expr {$ring_t + 0.6}] \
-        $ring_r [expr {$ring_b - 0.6}] [expr {$ring_r + 0.6}] [expr {$ring_t + 0.6}]] {
-    rect ptap $x1 $y1 $x2 $y2
-    rect metal1 $x1 $y1 $x2 $y2
-}
-foreach {x1 y1 x2 y2} [list [expr {$ring_l + 0.15}] [expr {$ring_b - 0.45}] [expr {$ring_r + 0.45}] [expr {$ring_b - 0.15}] \
-        [expr {$ring_l + 0.15}] [expr {$ring_t + 0.15}] [expr {$ring_r + 0.45}] [expr {$ring_t + 0.45}] \
-        [expr {$ring_l + 0.15}] [expr {$ring_b - 0.45}] [expr {$ring_l + 0.45}] [expr {$ring_t + 0.45}] \
-        [expr {$ring_r + 0.15}] [expr {$ring_b - 0.45}] [expr {$ring_r + 0.45}] [expr {$ring_t + 0.45}]] {
-    rect ptapc $x1 $y1 $x2 $y2
-}
+ring $ring_l [expr {$ring_b - 0.6}] [expr {$ring_r + 0.6}] [expr {$ring_t + 0.6}]
 
 # ---- ports: labels on metal in the top cell, schematic order ----
 pin VR0 metal2 [expr {$xl_port + 0.2}] [ybot $BROW(VR0)]
@@ -296,11 +220,7 @@ set ext [list [expr {[sx 0] - $rw / 2.0 - 0.18}] [expr {-$ypoly - 0.18}] \
              [expr {[sx 10] + $rw / 2.0 + 0.18}] [expr {$ypoly + 0.18}]]
 catch {cellname delete "(UNNAMED)"}
 writeall force
-# Magic's GDS beside the .mag files; $GDS_OUT (from `make`) only once EXTBlock is in
-gds write pufcyc_ladder_magic.gds
-
-# Magic writes rppd without EXTBlock (111/0), which the kit's DRC and Magic's own GDS
-# reading need to see the resistors: one block over the row, 0.18 um round every strip's poly
-set py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
-puts "pufcyc_ladder.tcl: [exec $py [file join $here extblock.py] [file normalize pufcyc_ladder_magic.gds] $::env(GDS_OUT) {*}$ext]"
+# Magic's GDS beside the .mag files; $GDS_OUT (from `make`) with one EXTBlock over the row,
+# 0.18 um round every strip's poly
+puts "pufcyc_ladder.tcl: [gds_extblock pufcyc_ladder_magic.gds $ext]"
 quit -noprompt

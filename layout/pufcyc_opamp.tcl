@@ -1,10 +1,10 @@
 # Pufcyc residue amplifier layout (Magic)
 
-set sq 0.005 ;# Magic internal unit, um
 set pitch 0.6 ;# track pitch (0.3 wide, 0.3 apart)
 
 # ---- sizes of XCC and XM8 from the schematic (the compensation is swept) ----
 set here [file dirname [file normalize [info script]]]
+source [file join $here common.tcl]
 set spfile [file join $here .. cells pufcyc_opamp.spice]
 if {[info exists ::env(OPAMP_SPICE)]} { set spfile $::env(OPAMP_SPICE) } ;# scripts/cc_sweep.py
 set fp [open $spfile]
@@ -31,55 +31,6 @@ puts "pufcyc_opamp.tcl: Cc $cc_w x $cc_l um, M8 $m8_w / $m8_l um"
 if {$m8_w > 24.0} { error "pufcyc_opamp.tcl: M8 wider than the 24 um NMOS row" }
 
 load pufcyc_opamp
-
-# ---- small helpers ----
-proc q {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
-proc rect {layer x1 y1 x2 y2} {
-    box [q $x1]um [q $y1]um [q $x2]um [q $y2]um
-    paint $layer
-}
-# via with square pads: lower metal, cut type, upper metal, pad size
-proc via {x y lo cut hi {pad 0.3} {cs 0.2}} {
-    set h [expr {$pad / 2.0}]
-    set c [expr {$cs / 2.0}]
-    rect $lo [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    rect $hi [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    rect $cut [expr {$x - $c}] [expr {$y - $c}] [expr {$x + $c}] [expr {$y + $c}]
-}
-
-# Geometry of a generated device (cell coordinates, um): bbox, S/D contact
-# strips and gate contacts, read back from the .mag that Magic writes.
-proc geom {type params} {
-    global GEOM sq
-    set key "$type $params"
-    if {[info exists GEOM($key)]} { return $GEOM($key) }
-    box -2000um -2000um -2000um -2000um
-    magic::gencell sg13g2::$type geomprobe {*}$params
-    set cd [instance list celldef]
-    writeall force $cd
-    select cell geomprobe
-    delete
-    set fp [open $cd.mag]
-    set sec ""
-    set bb {1e9 1e9 -1e9 -1e9}
-    set strips {}
-    set gates {}
-    foreach ln [split [read $fp] "\n"] {
-        if {[regexp {^<< (\S+) >>} $ln -> sec]} { continue }
-        if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $ln -> a b c d]} { continue }
-        if {$sec eq "checkpaint"} { continue }
-        set a [expr {$a * $sq}]; set b [expr {$b * $sq}]
-        set c [expr {$c * $sq}]; set d [expr {$d * $sq}]
-        lassign $bb x1 y1 x2 y2
-        set bb [list [expr {min($x1,$a)}] [expr {min($y1,$b)}] [expr {max($x2,$c)}] [expr {max($y2,$d)}]]
-        if {$sec eq "ndiffc" || $sec eq "pdiffc"} { lappend strips [list [expr {($a + $c) / 2.0}] $b $d] }
-        if {$sec eq "polycont"} { lappend gates [list $a $b $c $d] }
-    }
-    close $fp
-    set strips [lsort -real -index 0 $strips]
-    set GEOM($key) [list $bb $strips $gates]
-    return $GEOM($key)
-}
 
 # Floor plan, bottom to top: NMOS gate channel; NMOS row (enable logic, mirror, replica,
 # second stage); S/D channel; PMOS current sources on VBP (VDD well); gate channel; input pair
@@ -308,8 +259,6 @@ proc gext {stubs sc fn} {
     foreach s $stubs { if {[lindex $s 0] eq $sc} { lappend v [lindex $s 3] } }
     return [$fn $v]
 }
-proc lmin {v} { return [tcl::mathfunc::min {*}$v] }
-proc lmax {v} { return [tcl::mathfunc::max {*}$v] }
 set n_gbot [gext $STUBS_N ng lmin]
 set p1_gtop [gext $STUBS_P1 p1g lmax]
 set p2_gtop [gext $STUBS_P2 p2g lmax]
@@ -347,11 +296,7 @@ foreach {lst ofs} [list $PLACE_N 0.0 $PLACE_P1 $yp1 $PLACE_P2 $yp2] {
 foreach {lst ofs} [list $TAPS_N 0.0 $TAPS_P1 $yp1 $TAPS_P2 $yp2] {
     foreach t $lst {
         lassign $t kind xc ylo yhi
-        set ylo [expr {$ylo + $ofs}]; set yhi [expr {$yhi + $ofs}]
-        rect $kind [expr {$xc - 0.18}] [expr {$ylo - 0.1}] [expr {$xc + 0.18}] [expr {$yhi + 0.1}]
-        if {$kind eq "psd"} { set ct psc } else { set ct nsc }
-        rect metal1 [expr {$xc - 0.13}] $ylo [expr {$xc + 0.13}] $yhi
-        rect $ct [expr {$xc - 0.08}] $ylo [expr {$xc + 0.08}] $yhi
+        tiecol $kind $xc [expr {$ylo + $ofs}] [expr {$yhi + $ofs}]
     }
 }
 # largest gap between tie columns of a row (every device lies between two)
@@ -369,14 +314,7 @@ foreach {lst ofs} [list $STUBS_N 0.0 $STUBS_P1 $yp1 $STUBS_P2 $yp2] {
     foreach s $lst {
         lassign $s sc net sx sy sw
         set sy [expr {$sy + $ofs}]
-        set yt [ty $sc $net]
-        set h [expr {$sw / 2.0}]
-        if {$yt > $sy} {
-            rect metal1 [expr {$sx - $h}] [expr {$sy - 0.02}] [expr {$sx + $h}] [expr {$yt + 0.15}]
-        } else {
-            rect metal1 [expr {$sx - $h}] [expr {$yt - 0.15}] [expr {$sx + $h}] [expr {$sy + 0.02}]
-        }
-        via $sx $yt metal1 via1 metal2
+        stub $sx $sy [ty $sc $net] $sw
     }
 }
 # Metal2 tracks
@@ -418,15 +356,9 @@ rect metal6 [expr {$x_out - 1.0}] [expr {$YCAP(OUT) - 1.0}] [expr {$x_out + 3.0}
 rect via5 [expr {$x_out - 0.45}] [expr {$YCAP(OUT) - 0.45}] [expr {$x_out + 0.45}] [expr {$YCAP(OUT) + 0.45}]
 
 # ---- ports: labels on Metal2 tracks (box inside the metal), schematic order ----
-set i 1
 foreach {pname sc} {VDD p1sd VSS nsd EN p1g VBP p1g INP p2g INN p2g OUT nsd} {
     lassign $TRACK($sc,$pname) r a b
-    set yt [ty $sc $pname]
-    set lx [expr {$a + 0.3}]
-    box [q [expr {$lx - 0.1}]]um [q [expr {$yt - 0.1}]]um [q [expr {$lx + 0.1}]]um [q [expr {$yt + 0.1}]]um
-    label $pname c metal2
-    port make $i
-    incr i
+    pin $pname metal2 [expr {$a + 0.3}] [ty $sc $pname]
 }
 
 select top cell

@@ -1,9 +1,8 @@
 # Pufcyc switch block layout (Magic)
 
-set sq 0.005 ;# Magic internal unit, um
-
 # ---- sizes and nets from the schematic ----
 set here [file dirname [file normalize [info script]]]
+source [file join $here common.tcl]
 set fp [open [file join $here .. cells pufcyc_switches.spice]]
 set sptext [read $fp]
 close $fp
@@ -17,57 +16,12 @@ foreach ln [split $sptext "\n"] {
 
 load pufcyc_switches
 
-# ---- small helpers ----
-proc q {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
-proc rect {layer x1 y1 x2 y2} {
-    box [q $x1]um [q $y1]um [q $x2]um [q $y2]um
-    paint $layer
-}
-# via with square pads: lower metal, cut type, upper metal, pad size
-proc via {x y lo cut hi {pad 0.3} {cs 0.2}} {
-    set h [expr {$pad / 2.0}]
-    set c [expr {$cs / 2.0}]
-    rect $lo [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    rect $hi [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    rect $cut [expr {$x - $c}] [expr {$y - $c}] [expr {$x + $c}] [expr {$y + $c}]
-}
-proc pin {name layer x y} {
-    box [q [expr {$x - 0.1}]]um [q [expr {$y - 0.1}]]um [q [expr {$x + 0.1}]]um [q [expr {$y + 0.1}]]um
-    label $name c $layer
-}
-
-# Geometry of a generated device (its own coordinates, um): bbox, S/D contact
-# strips {x ylo yhi} left to right, gate contact {x1 y1 x2 y2}
-proc geom {type params} {
-    global GEOM sq
-    set key "$type $params"
-    if {[info exists GEOM($key)]} { return $GEOM($key) }
-    box -2000um -2000um -2000um -2000um
-    magic::gencell sg13g2::$type geomprobe {*}$params
-    set cd [instance list celldef]
-    writeall force $cd
-    select cell geomprobe
-    delete
-    set fp [open $cd.mag]
-    set sec ""
-    set bb {1e9 1e9 -1e9 -1e9}
-    set strips {}
-    set gate {}
-    foreach ln [split [read $fp] "\n"] {
-        if {[regexp {^<< (\S+) >>} $ln -> sec]} { continue }
-        if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $ln -> a b c d]} { continue }
-        if {$sec eq "checkpaint"} { continue }
-        set a [expr {$a * $sq}]; set b [expr {$b * $sq}]
-        set c [expr {$c * $sq}]; set d [expr {$d * $sq}]
-        lassign $bb x1 y1 x2 y2
-        set bb [list [expr {min($x1,$a)}] [expr {min($y1,$b)}] [expr {max($x2,$c)}] [expr {max($y2,$d)}]]
-        if {$sec eq "ndiffc" || $sec eq "pdiffc"} { lappend strips [list [expr {($a + $c) / 2.0}] $b $d] }
-        if {$sec eq "polycont"} { set gate [list $a $b $c $d] }
-    }
-    close $fp
-    if {[llength $strips] != 2 || $gate eq ""} { error "pufcyc_switches.tcl: $type $params is not one finger" }
-    set GEOM($key) [list $bb [lsort -real -index 0 $strips] $gate]
-    return $GEOM($key)
+# one finger (common.tcl's geom): bbox, S/D contact strips {x ylo yhi} left to right, gate
+# contact {x1 y1 x2 y2}
+proc finger {type params} {
+    lassign [geom $type $params {bbox strips pcs}] bb strips pcs
+    if {[llength $strips] != 2 || $pcs eq ""} { error "pufcyc_switches.tcl: $type $params is not one finger" }
+    return [list $bb $strips [lindex $pcs end]]
 }
 
 # ---- floor plan ----
@@ -137,7 +91,7 @@ foreach {grp pitch slots} $GROUPS {
         set xc [expr {$x + $pitch / 2.0}]
         set sn {}
         if {$nn ne "-"} {
-            lassign [geom [lindex $DEV($nn) 0] [params $nn top]] bb strips gate
+            lassign [finger [lindex $DEV($nn) 0] [params $nn top]] bb strips gate
             set dy [expr {0.0 - [lindex $strips 0 2]}]
             lappend PLACE [list $nn [lindex $DEV($nn) 0] [params $nn top] \
                 [expr {[lindex $bb 0] + $xc}] [expr {[lindex $bb 1] + $dy}]]
@@ -147,7 +101,7 @@ foreach {grp pitch slots} $GROUPS {
         }
         set sp {}
         if {$pn ne "-"} {
-            lassign [geom [lindex $DEV($pn) 0] [params $pn bot]] bb strips gate
+            lassign [finger [lindex $DEV($pn) 0] [params $pn bot]] bb strips gate
             set dy [expr {$YP - [lindex $strips 0 1]}]
             lappend PLACE [list $pn [lindex $DEV($pn) 0] [params $pn bot] \
                 [expr {[lindex $bb 0] + $xc}] [expr {[lindex $bb 1] + $dy}]]
@@ -314,7 +268,6 @@ rect nsc [expr {$xp0 + 0.2}] [expr {$yntie - 0.08}] [expr {$xp1 - 0.2}] [expr {$
 set PORTS {VDD VSS VIN OUT INN CIN VR0 VR1 VR2 A_TOP A_CS A_CF B_TOP B_CS B_CF
     TA0 TAI AIN AIN_B ACO ACO_B AFO AFO_B AR0 AR1 AR1_B AR2_B TB0 TBI BCO BCO_B BFO BFO_B
     BR0 BR1 BR1_B BR2_B RS MIN MIN_B MOU MOU_B}
-set i 1
 foreach pname $PORTS {
     set t [lsearch -inline -index 0 $TRK $pname]
     set tp [lsearch -inline -index 0 $TOPS $pname]
@@ -335,8 +288,6 @@ foreach pname $PORTS {
         if {$g ne ""} { set ly [expr {$ybot + 0.2}] } else { set ly [expr {$ytop - 0.2}] }
         pin $pname metal2 $xg $ly
     }
-    port make $i
-    incr i
 }
 
 select top cell
