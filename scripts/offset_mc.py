@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
-"""Offset and gain error over mismatch: the offset_mc bench on 30 samples a corner, outside CI.
+"""Offset and gain error over mismatch: the offset_mc bench on 30 samples a corner, outside CI,
+and the op-amp's input offset (opamp_offset) on the same number of samples, its main source.
 
-Usage: python scripts/offset_mc.py [-n 30] [-j 3]   (after `make layout`)
+Usage: python scripts/offset_mc.py [-n 30] [-j 3] [--reuse]   (after `make layout`)
+--reuse reads the converter runs already in build/offset_mc instead of running them again.
 """
 import argparse
 import os
@@ -12,6 +14,7 @@ import subprocess
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 FIG = re.compile(r"^(code_lo|code_hi|offset_lsb|gain_error_lsb)\s*=\s*(-?\d+)$", re.M)
+VOS = re.compile(r"^vos_mv = (-?[\d.e+-]+)$", re.M)
 LSB_MV = 600 / 256
 
 
@@ -35,7 +38,24 @@ def config(n):
                 'figure = "offset_mc.offset_lsb"\nunit = "LSB"\nstretch = true\n'
                 'corners = %s\nreason = "reported at each locked corner"\nsamples = %d\n'
                 % ("[" + ", ".join('"%s"' % c for c in CORNERS) + "]", n))
+        f.write(nominal("offset_mc.offset_lsb", "LSB"))
+        f.write('\n[[bench]]\nname = "opamp_offset"\ndeck = "benches/opamp_offset.sp"\n'
+                '\n[[spec]]\nname = "opamp_offset_mismatch"\n'
+                'about = "Op-amp input offset at OUT = 0.6 V with device mismatch (reported)"\n'
+                'figure = "opamp_offset.vos_mv"\nunit = "mV"\nstretch = true\n'
+                'corners = %s\nreason = "reported at each locked corner"\nsamples = %d\n'
+                % ("[" + ", ".join('"%s"' % c for c in CORNERS) + "]", n))
+        f.write(nominal("opamp_offset.vos_mv", "mV"))
     return path
+
+
+def nominal(figure, unit):
+    """A row without samples, so that each corner's nominal run is made too."""
+    return ('\n[[spec]]\nname = "%s_nominal"\nabout = "The same without mismatch (reported)"\n'
+            'figure = "%s"\nunit = "%s"\nstretch = true\ncorners = %s\n'
+            'reason = "reported at each locked corner"\n'
+            % (figure.split(".")[0], figure, unit,
+               "[" + ", ".join('"%s"' % c for c in CORNERS) + "]"))
 
 
 def commit():
@@ -46,6 +66,17 @@ def commit():
     return head + (" with local changes" if dirty else "")
 
 
+def read_runs(out):
+    """{run folder name: figures} of every offset_mc run that printed all four figures."""
+    runs = {}
+    for dirpath, _, files in os.walk(os.path.join(out, "spec", "offset_mc")):
+        if "post.log" in files:
+            figs = dict(FIG.findall(open(os.path.join(dirpath, "post.log")).read()))
+            if len(figs) == 4:
+                runs[os.path.basename(dirpath)] = {k: int(v) for k, v in figs.items()}
+    return runs
+
+
 def stats(vals):
     return (statistics.mean(vals), statistics.stdev(vals), min(vals), max(vals))
 
@@ -54,19 +85,35 @@ def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("-n", type=int, default=30)
     ap.add_argument("-j", type=int, default=3)
+    ap.add_argument("--reuse", action="store_true")
     args = ap.parse_args()
     cfg = config(args.n)
     out = os.path.join(ROOT, "build", "offset_mc")
     # each sample one draw of the kit's device mismatch, seeded by signoff
-    proc = subprocess.run(["signoff", "sim", cfg, "offset_mc", "-j", str(args.j), "--corner",
-                           ",".join(CORNERS), "--out", out], cwd=ROOT, capture_output=True,
-                          text=True)
-    runs = {}
-    for dirpath, _, files in os.walk(os.path.join(out, "spec", "offset_mc")):
-        if "post.log" in files:
-            figs = dict(FIG.findall(open(os.path.join(dirpath, "post.log")).read()))
-            if len(figs) == 4:
-                runs[os.path.basename(dirpath)] = {k: int(v) for k, v in figs.items()}
+    printed = ""
+    if not args.reuse:
+        printed = subprocess.run(["signoff", "sim", cfg, "offset_mc", "-j", str(args.j),
+                                  "--corner", ",".join(CORNERS), "--out", out], cwd=ROOT,
+                                 capture_output=True, text=True).stdout
+    vos_out = os.path.join(ROOT, "build", "offset_mc_vos")
+    printed += subprocess.run(["signoff", "sim", cfg, "opamp_offset", "-j", str(args.j),
+                               "--corner", ",".join(CORNERS), "--out", vos_out], cwd=ROOT,
+                              capture_output=True, text=True).stdout
+    vos = {}
+    for dirpath, _, files in os.walk(os.path.join(vos_out, "spec", "opamp_offset")):
+        for name in files:
+            if name.endswith(".log") and not name.endswith(".cmd"):
+                m = VOS.search(open(os.path.join(dirpath, name)).read())
+                if m:
+                    vos[os.path.basename(dirpath)] = float(m.group(1))
+    runs = read_runs(out)
+    if args.reuse and not all(c in runs for c in CORNERS):
+        # the nominal runs alone (--samples 0 leaves the sampled row out)
+        nom_out = os.path.join(ROOT, "build", "offset_mc_nom")
+        printed += subprocess.run(["signoff", "sim", cfg, "offset_mc", "-j", str(args.j),
+                                   "--samples", "0", "--corner", ",".join(CORNERS), "--out",
+                                   nom_out], cwd=ROOT, capture_output=True, text=True).stdout
+        runs.update({k: v for k, v in read_runs(nom_out).items() if k in CORNERS})
     lines = ["# Offset and gain error over mismatch", "",
              "Generated by scripts/offset_mc.py (`signoff sim` of benches/offset_mc.sp, the whole "
              "converter on transistors with every drawn block extracted, %d samples a corner, "
@@ -91,6 +138,24 @@ def main():
             c, "%+d" % nom["offset_lsb"] if nom else "missing", o[0], o[1], o[2], o[3],
             "%+d" % nom["gain_error_lsb"] if nom else "missing", g[0], g[1], g[2], g[3],
             len(samples)))
+    lines += ["", "The op-amp's input offset over the same number of samples (benches/opamp_offset.sp, "
+              "OUT held at 0.6 V; its own draws, not the converter's samples), and the code offset "
+              "it predicts: uncancelled, it adds 2 Vos to every step's residue, which the input "
+              "sees as Vos (1 + 1/2 + ... + 1/256), about 2 Vos:", "",
+              "| corner | Vos nominal (mV) | Vos mean (mV) | Vos sigma (mV) | predicted code "
+              "offset sigma, 2 sigma(Vos) (LSB) | measured code offset sigma (LSB) |",
+              "|---|---|---|---|---|---|"]
+    for c in CORNERS:
+        v = [vos[k] for k in vos if k.startswith(c + "_sample_")]
+        meas = [runs[k]["offset_lsb"] for k in runs if k.startswith(c + "_sample_")]
+        if len(v) < 2:
+            lines.append("| %s | missing | | | | |" % c)
+            ok = False
+            continue
+        lines.append("| %s | %s | %+.2f | %.2f | %.2f | %s |" % (
+            c, "%+.2f" % vos[c] if c in vos else "missing", statistics.mean(v),
+            statistics.stdev(v), 2 * statistics.stdev(v) / LSB_MV,
+            "%.2f" % statistics.stdev(meas) if len(meas) > 1 else "missing"))
     lines += ["", "Codes of each run (0.35 V, 0.85 V):", "",
               "| run | code at 0.35 V | code at 0.85 V | offset | gain error |",
               "|---|---|---|---|---|"]
@@ -101,7 +166,7 @@ def main():
         lines.append("| %s | %d | %d | %+d | %+d |" % (k, r["code_lo"], r["code_hi"],
                                                       r["offset_lsb"], r["gain_error_lsb"]))
     lines += ["", "signoff printed (its last lines):", "", "```",
-              "\n".join(proc.stdout.strip().splitlines()[-12:]), "```"]
+              "\n".join(printed.strip().splitlines()[-16:]), "```"]
     with open(os.path.join(ROOT, "doc", "offset_gain_mismatch.md"), "w") as fh:
         fh.write("\n".join(lines) + "\n")
     plot(runs)

@@ -128,21 +128,10 @@ mismatch sample where the row has samples). 'not measured' means the run printed
 
 <!-- end of results table -->
 
-Margin of each binding row at its worst corner and mismatch sample (the same run; the table
-above gives each corner):
+Margin of each binding row at each corner, on the nominal sample and on the worst mismatch sample:
 
-| row | limit | worst | where | margin |
-|---|---|---|---|---|
-| settling (nominal sample) | <= 100 ns | 86.6 ns | ss_cold, up step | 13.4 % |
-| settling on every mismatch sample (settling_mismatch_up, _down) | <= 100 ns | 92.9 ns | ss_cold sample 10, up step | 7.1 % |
-| opamp_gain | >= 60 dB | 65.4 dB (62.6 dB at ff, 1.14 V, 105 C) | ff_hot | 9.0 % (4.4 %) |
-| first_vs_tenth | <= 1 LSB | 0 | every corner | 1 LSB |
-| first_code_time | <= 3.5 us | 3.3505 us | ss_cold | 4.3 % |
-| dc_linearity | <= 2 LSB | 0.714 LSB | ss_cold; ff at 1.14 V, 105 C | 64 % |
-| sndr (30 samples a corner) | >= 45 dB | 47.42 dB | ff_hot sample 26 | 2.4 dB |
-| supply_current | <= 0.36 mA | 0.141 mA | tt | 61 % |
-| powerdown_current | <= 2 uA | 0.526 uA | ff_hot | 74 % |
-| model_agreement | <= 1 LSB | 1 LSB | every corner | 0 |
+<!-- margin table: scripts/results_table.py -->
+<!-- end of margin table -->
 
 SNDR comes from the behavioural model (`pufcyc/model.py`), not from a transient of the whole
 converter: the bench `model` measures, at each corner and mismatch sample, the comparators' trip
