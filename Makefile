@@ -46,19 +46,19 @@ example: setup all layout
 	@cat build/signoff/pufcyc.sim.convert/spec/convert/*/post.log
 
 # Each sign-off run's verdict must be SIGNOFF OPEN or PASS; signoff/pending lists what is open.
-# The drawn blocks first, side by side (drc, lvs, pex and their own rows), then the converter;
-# their logs are printed when all have ended.
+# The drawn blocks' configurations (drc, lvs, pex and their own rows) run side by side with the
+# converter's, whose log shows as it runs; theirs are printed when all have ended.
 test: setup all layout
 	$(RUNENV) python -m pytest -q tests
 	@echo "== signoff/pending (rows not met yet, and parts not built) =="
 	@cat signoff/pending
 	@for cfg in $(BLOCK_CFGS); do \
 	  $(RUNENV) signoff run signoff/$$cfg.toml > build/signoff_$$cfg.log 2>&1 & \
-	done; wait; \
-	for cfg in $(BLOCK_CFGS) pufcyc; do \
-	  if [ $$cfg = pufcyc ]; then \
-	    $(RUNENV) signoff run signoff/pufcyc.toml 2>&1 | tee build/signoff_pufcyc.log; \
-	  else cat build/signoff_$$cfg.log; fi; \
+	done; \
+	$(RUNENV) signoff run signoff/pufcyc.toml 2>&1 | tee build/signoff_pufcyc.log; \
+	wait; \
+	for cfg in pufcyc $(BLOCK_CFGS); do \
+	  [ $$cfg = pufcyc ] || cat build/signoff_$$cfg.log; \
 	  tail -n 1 build/signoff_$$cfg.log | grep -Eq '^SIGNOFF (OPEN|PASS)' || \
 	    { echo "$$cfg: verdict is not SIGNOFF OPEN or PASS"; fail=1; }; \
 	done; \
