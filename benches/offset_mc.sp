@@ -3,8 +3,10 @@ Pufcyc offset_mc: 0.35 V then 0.85 V, one conversion each
 .include ../cells/pufcyc_core.spice
 .include lib/sources.spice
 .include lib/converter.spice
-vdd  vdd 0 {vdd}
-vddc vddc 0 {vdd}
+* the supply ramps up in the first 100 ns, in sleep: with it on at t = 0, the operating point
+* of two ss_cold samples (17 and 20) failed (doc/failures.md F41)
+vdd  vdd 0 pwl(0 0 100n {vdd})
+vddc vddc 0 pwl(0 0 100n {vdd})
 vr0  vr0i 0 0.3
 vr1  vr1i 0 0.6
 vr2  vr2i 0 0.9
