@@ -95,8 +95,15 @@ def main():
     for c in CORNERS:
         out = os.path.join(ROOT, "build", "offset_mc", c)
         got = read_runs(out)
-        if not (args.reuse and c in got and sum(k.startswith(c + "_sample_") for k in got)
-                == args.n):
+        complete = sum(k.startswith(c + "_sample_") for k in got) == args.n
+        if args.reuse and complete and c not in got:
+            # the nominal run alone (--samples 0 leaves the sampled row out)
+            printed += subprocess.run(["signoff", "sim", cfg, "offset_mc", "-j", "1",
+                                       "--samples", "0", "--corner", c, "--out",
+                                       out + "_nominal"], cwd=ROOT, capture_output=True,
+                                      text=True).stdout
+            got.update(read_runs(out + "_nominal"))
+        if not (args.reuse and complete):
             printed += subprocess.run(["signoff", "sim", cfg, "offset_mc", "-j", str(args.j),
                                        "--corner", c, "--out", out], cwd=ROOT,
                                       capture_output=True, text=True).stdout
