@@ -28,7 +28,7 @@ $(GDS): layout/common.tcl
 # pufcyc_cmpp.tcl draws with the procedures of pufcyc_cmpn.tcl
 build/gds/pufcyc_cmpp.gds: layout/pufcyc_cmpn.tcl
 # the rppd blocks get EXTBlock from layout/extblock.py
-build/gds/pufcyc_bias.gds build/gds/pufcyc_ladder.gds: layout/extblock.py
+build/gds/pufcyc_bias.gds build/gds/pufcyc_ladder.gds build/gds/pufcyc_clkgen.gds: layout/extblock.py
 
 build/gds/%.gds: layout/%.tcl
 	rm -rf build/gds/$* && mkdir -p build/gds/$*

@@ -15,42 +15,45 @@ XBFON BFO BFO_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XHDR  VDDG BFO_B VDD VDD sg13_lv_pmos w=12u l=0.5u ng=1
 
 * ================= gated logic (VDDG) =================
-* --- clock: EN gates CLK at the first gate ---
-XCKP1 CKB CLK VDDG VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XCKP2 CKB EN  VDDG VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XCKN1 CKB CLK CKN1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XCKN2 CKN1 EN VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1
-* --- delay 1: CKB through R1 (rppd, 18.5 kOhm) onto C1 (cap_cmim, 81 fF): D1 = CK delayed;
+* --- clock: EN gates CLK at the first gate. The chain's gates (CK, D1, D2, BT, WO, BO) are
+* twice their first sizes: drawn, their wires added 1.2 ns to the chain at ss_cold (6.67 ns
+* against 6; doc/failures.md F42) ---
+XCKP1 CKB CLK VDDG VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XCKP2 CKB EN  VDDG VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XCKN1 CKB CLK CKN1 VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XCKN2 CKN1 EN VSS  VSS sg13_lv_nmos w=2u l=0.13u ng=1
+* --- delay 1: CKB through R1 (rppd, 17 kOhm, drawn as four strips) onto C1 (cap_cmim, 81 fF):
+* D1 = CK delayed, shortened with the faster gates so that the gaps stay 1.1-2.5 ns;
 * RC delays, so the chain's gaps follow an RC, not gate delays ---
-XR1   CKB C1 VSS rppd w=0.5u l=36u
+XR1   CKB C1 VSS rppd w=0.5u l=33u
 XC1   C1 VSS cap_cmim w=7.3u l=7.3u
-XD1P  D1 C1 VDDG VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XD1N  D1 C1 VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XD1BP D1B D1 VDDG VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XD1BN D1B D1 VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-* --- delay 2: D1B through R2 (23 kOhm, a longer gap: the closing path has fewer gates) onto
+XD1P  D1 C1 VDDG VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XD1N  D1 C1 VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XD1BP D1B D1 VDDG VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XD1BN D1B D1 VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* --- delay 2: D1B through R2 (21 kOhm, a longer gap: the closing path has fewer gates) onto
 * C2: D2 = D1 delayed ---
-XR2   D1B C2 VSS rppd w=0.5u l=45u
+XR2   D1B C2 VSS rppd w=0.5u l=41u
 XC2   C2 VSS cap_cmim w=7.3u l=7.3u
-XD2P  D2 C2 VDDG VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XD2N  D2 C2 VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XD2P  D2 C2 VDDG VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XD2N  D2 C2 VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1
 * --- BT = NOR(CKB, D2) = CK & !D2: the tops forced off ---
-XBTP1 BTM CKB VDDG VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XBTP2 BT  D2  BTM  VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XBTN1 BT  CKB VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XBTN2 BT  D2  VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XBTP1 BTM CKB VDDG VDD sg13_lv_pmos w=4u l=0.13u ng=1
+XBTP2 BT  D2  BTM  VDD sg13_lv_pmos w=4u l=0.13u ng=1
+XBTN1 BT  CKB VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XBTN2 BT  D2  VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1
 * --- BO = D1 & !D2: every other switch forced off. WO = !BO = OR(D1B, D2), then the
 * ungated NAND BO = !(WO & EN), high in sleep, drives six drivers and the latch hold ---
-XWOP1 WOM D1B VDDG VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XWOP2 WOX D2  WOM  VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XWON1 WOX D1B VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XWON2 WOX D2  VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XWOIP WO WOX VDDG VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XWOIN WO WOX VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XBOP1 BO WO  VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XBOP2 BO EN  VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XBON1 BO WO  BOM VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XBON2 BOM EN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XWOP1 WOM D1B VDDG VDD sg13_lv_pmos w=4u l=0.13u ng=1
+XWOP2 WOX D2  WOM  VDD sg13_lv_pmos w=4u l=0.13u ng=1
+XWON1 WOX D1B VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XWON2 WOX D2  VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XWOIP WO WOX VDDG VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XWOIN WO WOX VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XBOP1 BO WO  VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
+XBOP2 BO EN  VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
+XBON1 BO WO  BOM VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XBON2 BOM EN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
 * --- latches: TG open only while BO is high (NMOS gate BO, PMOS gate WO), an inverter, and
 * a weak keeper (0.15/1: the TG overdrives it about 20:1; it holds the node against about
 * 6 nA of TG leakage at ff_hot, 0.25 V in 125 ns by estimate). BO is high in sleep, so the

@@ -309,3 +309,34 @@ Each entry: what failed, where it was seen, its cause, and the fix.
   that go through decide as the schematic does).
 - Fix: dc_sweep.sp's print step 0.5 ns (tran 0.5n): that run went through in 580 s (chgtol
   1e-15 also did, in 765 s); then all five dc_sweep runs (signoff sim, 2026-12-25).
+
+## F41. The converter's operating point failed on two mismatch samples at ss_cold
+- Seen: `make offset_mc` on 1584047 (offset_mc bench, 30 samples at ss_cold): samples 17 and
+  20 stopped at t = 0 with "Transient op failed, timestep too small" after gmin and source
+  stepping failed; the other 28 samples and every sample at tt and ff_hot ran through. A plain
+  `op` of the same deck converged; more DC iterations (itl1 1000, 200 gmin or source steps),
+  KLU and ngspice's transient operating point (optran) did not help the transient's.
+- Cause: the operating point with EN low and the supply already up: at -40 C the sleeping
+  blocks leave nodes held only by leakage and rshunt's 1 TOhm, and two draws of mismatch put
+  no solution within the solver's reach. A bench matter, not the circuit's (the plain op finds
+  one; a chip's supply ramps).
+- Fix: offset_mc.sp ramps VDD up over the first 100 ns of sleep, 1.05 us before EN; sample 17
+  then ran (0.3 us trial). The CI benches keep their supply on at t = 0: their nominal runs
+  converge at every corner, and they run no mismatch.
+
+## F42. The drawn clock generator's chain was 1.2 ns slower at ss_cold
+- Seen: `signoff run signoff/pufcyc_clkgen.toml` on the first complete layout: phase_chain
+  6.67 ns at ss_cold against 6 (schematic 5.49), phase_gap_max 2.97 ns (3); the first
+  placement gave 6.44 ns at tt against 3.97.
+- Cause: wire capacitance on about 12 chain nets (CK, D1, D1B, D2, BT, WO, BO and their
+  drivers' inputs), driven by gates sized for the schematic; with those caps removed the
+  extracted chain was faster than the schematic's. An 11.25 um rppd strip read back as 11 um
+  (LVS: 44 against 45 um); 0.3 um via pads on 0.2 um Metal2 tracks 0.51 um apart left M2.b
+  notches; a rerun in a used folder loaded a stale .mag (M2.e); the kit's gate contact broke
+  M1.b at w = 0.15 um.
+- Fix: layout: group order annealed with a fixed seed weighting the chain nets, NMOS and PMOS
+  of one gate net in one column, empty tracks beside chain nets, the RC delays under the chain
+  (4.78 ns at tt drawn); schematic: the chain's gates twice as wide and R1 36 -> 33 um, R2
+  45 -> 41 um, so that the gaps stay 1.1-2.5 ns. Whole-micron rppd strips; Metal2 filled
+  between vias closer than 0.8 um; every run in a fresh folder (as make does); an own gate
+  contact under 0.3 um.
