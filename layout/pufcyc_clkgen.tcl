@@ -34,30 +34,17 @@ if {[llength $RES] != 2 || [llength $CAP] != 2} { error "pufcyc_clkgen.tcl: expe
 load pufcyc_clkgen -force
 drc off
 
-# ---- small helpers ----
-proc q {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
-proc rect {layer x1 y1 x2 y2} {
-    box values [q $x1]um [q $y1]um [q $x2]um [q $y2]um
-    paint $layer
-}
-# via with square pads: lower metal, cut type, upper metal, pad size
-proc via {x y lo cut hi {pad 0.3} {cs 0.2}} {
-    set h [expr {$pad / 2.0}]
-    set c [expr {$cs / 2.0}]
-    rect $lo [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    rect $hi [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    rect $cut [expr {$x - $c}] [expr {$y - $c}] [expr {$x + $c}] [expr {$y + $c}]
-}
-proc pin {name layer x y} {
+# ---- small helpers: q, rect, via, lmin, lmax from layout/common.tcl ----
+source [file join $here common.tcl]
+# a label on a 0.2 um box (ports are made in PORTS order below)
+proc lpin {name layer x y} {
     box values [q [expr {$x - 0.1}]]um [q [expr {$y - 0.1}]]um [q [expr {$x + 0.1}]]um [q [expr {$y + 0.1}]]um
     label $name c $layer
 }
-proc lmin {v} { return [tcl::mathfunc::min {*}$v] }
-proc lmax {v} { return [tcl::mathfunc::max {*}$v] }
 
 # Geometry of a generated device (cell coordinates, um): paint bbox, S/D contact strips
 # {x ylo yhi} left to right, gate contacts' box, poly box, and the bbox without the well
-proc geom {type params} {
+proc cgeom {type params} {
     global GEOM
     set key "$type $params"
     if {[info exists GEOM($key)]} { return $GEOM($key) }
@@ -149,7 +136,7 @@ lappend GROUPS $cur
 proc dwidth {m gside} {
     global GAP
     lassign $m nm type w l
-    set core [lindex [geom $type [mparams $w $l $gside]] 4]
+    set core [lindex [cgeom $type [mparams $w $l $gside]] 4]
     return [expr {[lindex $core 2] - [lindex $core 0] + $GAP}]
 }
 # a group's columns: an NMOS and a PMOS on one gate net share a column, gates in line, so
@@ -294,7 +281,7 @@ foreach grp $GROUPS {
             if {$m eq "-"} { continue }
             lassign [side_of [lindex $m 1] $p] pos sd
             set gside [expr {-$sd}]
-            lassign [geom [lindex $m 1] [mparams [lindex $m 2] [lindex $m 3] $gside]] bb strips g pb core
+            lassign [cgeom [lindex $m 1] [mparams [lindex $m 2] [lindex $m 3] $gside]] bb strips g pb core
             # origin so that the gate's centre is on the column's centre
             lappend PLACED [concat $m [list $p $pos $sd [expr {$xm - ([lindex $pb 0] + [lindex $pb 2]) / 2.0}]]]
         }
@@ -323,7 +310,7 @@ set xr0 [expr {$ring_l + $RW + 1.5}]
 # east (the capacitor whose gates lie further west first). Each resistor is NSEG vertical
 # strips in series (LVS merges them; the PEX netlist keeps 2 (NSEG - 1) more contact ends,
 # 6 x 70 Ohm on 18.6 kOhm), its two ends at the top: the RC node on its capacitor's side.
-lassign [geom cap_cmim {w 7.3 l 7.3}] cbb
+lassign [cgeom cap_cmim {w 7.3 l 7.3}] cbb
 set cw [expr {[lindex $cbb 2] - [lindex $cbb 0]}]
 set NSEG 4
 set SP 1.2      ;# strip pitch
@@ -346,7 +333,7 @@ foreach c $CAPS {
     set prms {}; set rls {}
     foreach sl $segs {
         set prm [list w $w l $sl guard 0 bar 0 vias 0]
-        lassign [geom rppd $prm] rbb rst rg
+        lassign [cgeom rppd $prm] rbb rst rg
         lappend prms $prm
         lappend rls [expr {[lindex $rbb 3] - [lindex $rbb 1]}]
         set hy [expr {[lindex $rbb 3] - ([lindex $rg 3] - 0.08)}]
@@ -394,7 +381,7 @@ foreach d $PLACED {
     lassign $d nm type w l dn gn sn p pos sd x
     set gside [expr {-$sd}]
     set prm [mparams $w $l $gside]
-    lassign [geom $type $prm] bb strips g pb core
+    lassign [cgeom $type $prm] bb strips g pb core
     set ox [expr {$xr0 + $x}]
     set nets [list $dn $sn]
     foreach s $strips net $nets {
@@ -534,7 +521,7 @@ proc rowreach {p pos} {
     foreach d $DEVX {
         lassign $d nm type prm ox dp dpos sd own
         if {$dp != $p || $dpos != $pos} { continue }
-        lassign [geom $type $prm] bb strips g pb core
+        lassign [cgeom $type $prm] bb strips g pb core
         set slo [lmin [lmap s $strips {lindex $s 1}]]
         set shi [lmax [lmap s $strips {lindex $s 2}]]
         if {$sd < 0} {
@@ -577,7 +564,7 @@ puts "pufcyc_clkgen.tcl: [format {%.2f x %.2f um} [expr {$ring_r - $ring_l}] [ex
 box values 0 0 0 0
 foreach d $DEVX {
     lassign $d nm type prm ox p pos sd own
-    lassign [geom $type $prm] bb strips g pb core
+    lassign [cgeom $type $prm] bb strips g pb core
     if {$sd < 0} { set dy [expr {$ROWY($p,$pos) - [lmin [lmap s $strips {lindex $s 1}]]}] } else {
         set dy [expr {$ROWY($p,$pos) - [lmax [lmap s $strips {lindex $s 2}]]}] }
     box values [q [expr {$ox + [lindex $bb 0]}]]um [q [expr {$dy + [lindex $bb 1]}]]um [q [expr {$ox + [lindex $bb 0]}]]um [q [expr {$dy + [lindex $bb 1]}]]um
@@ -753,11 +740,11 @@ foreach {x1 y1 x2 y2} [list $ring_l $ring_b [expr {$ring_l + $RW}] $ring_t \
 set i 1
 foreach pname $PORTS {
     if {$pname eq "VDD"} {
-        pin VDD metal2 $x_strap [expr {$ring_t - 0.2}]
+        lpin VDD metal2 $x_strap [expr {$ring_t - 0.2}]
     } elseif {$pname eq "VSS"} {
-        pin VSS metal1 [expr {$ring_l + 0.5}] [expr {$ring_t - 0.5}]
+        lpin VSS metal1 [expr {$ring_l + 0.5}] [expr {$ring_t - 0.5}]
     } else {
-        pin $pname metal3 $TX($pname) [expr {$ring_t - 0.2}]
+        lpin $pname metal3 $TX($pname) [expr {$ring_t - 0.2}]
     }
     port make $i
     incr i
