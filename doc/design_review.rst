@@ -138,10 +138,11 @@ working tree of issue 6 (2026-12-25, before the closing CI run), unless a record
    * - V3
      - Minimum-settling compensation not shown; Cc picked at ss_cold.
      - medium
-     - ``make cc_sweep`` (scripts/cc_sweep.py, extracted op-amp and array at tt, ss_cold,
-       ff_hot and ff at 1.32 V, -40 C; doc/settling_vs_cc.csv, doc/img/settling_vs_cc.png).
-       Cc 21 x 21 um and M8 4 um kept: the worst corner (ss_cold) settles in 76.8 ns. Not met:
-       a flat optimum (see below the table).
+     - ``make cc_sweep`` (scripts/cc_sweep.py, every drawn block extracted, at tt, ss_cold,
+       ff_hot and ff at 1.32 V, -40 C; doc/settling_vs_cc.csv, doc/img/settling_vs_cc.png; run
+       again on 1584047 for issue 11). Cc 23.5 x 23.5 um and M8 4 um: the worst corner
+       (ss_cold) settles in 86.6 ns, the fastest of the sweep. Not met: a flat optimum (see
+       below the table).
      - settle prints each step's first overshoot; settling and settling_fast_cold (ff, 1.32 V,
        -40 C) rows.
    * - V4
@@ -297,25 +298,26 @@ working tree of issue 6 (2026-12-25, before the closing CI run), unless a record
        bias_startup, bias_supply) and every converter bench on the extracted bias;
        opamp_current_sigma on the extracted bias; layout_rules rows bias_lub, bias_wide_space.
 
-V3, the compensation sweep (doc/settling_vs_cc.csv, worst of the three steps, extracted):
+V3, the compensation sweep (``make cc_sweep`` on 1584047, doc/settling_vs_cc.csv: the settle
+bench with every block but the clock generator extracted, the 340 fF sets and the repaired
+bias; worst of the three steps, ns; first overshoot the largest of the steps and corners):
 
-=========  ======  =======  ======  ===========
-Cc w = l   tt      ss_cold  ff_hot  ff, -40 C
-=========  ======  =======  ======  ===========
-15 um      60.6    70.9     55.8    53.2
-18 um      72.4    85.3     64.8    63.7
-19.5 um    76.4    86.5     68.9    68.4
-21 um      57.0    76.8     71.2    71.3
-24 um      89.1    117.2    67.7    66.9
-27 um      123.6   158.4    96.4    95.7
-=========  ======  =======  ======  ===========
+==================  ======  =======  ======  ===========  ==============
+Cc w = l, M8 w      tt      ss_cold  ff_hot  ff, -40 C    overshoot
+==================  ======  =======  ======  ===========  ==============
+19.5 um, 4 um       78.0    92.0     69.7    69.0         4.9 %
+21.5 um, 4 um       84.5    98.0     75.8    75.6         1.0 %
+23.5 um, 3 um       84.8    111.1    65.8    63.6         0.08 %
+**23.5 um, 4 um**   65.6    86.6     78.7    79.3         0.30 %
+23.5 um, 5 um       89.3    100.9    80.8    80.8         0.57 %
+25.5 um, 4 um       84.1    109.5    65.5    64.4         0.09 %
+27.5 um, 4 um       107.4   137.3    84.3    83.2         0.03 %
+==================  ======  =======  ======  ===========  ==============
 
-At 15 um the worst corner settles faster (70.9 ns) but every corner rings after slewing, with a
-first overshoot of 8.6-12 %, and passes only by ringing down inside the band; from 18 um the
-first overshoot falls below 1 % and from 21 um below 0.34 %. 21 um is the fastest point of the
-worst corner among the well-damped ones; the optimum is not flat: 14 % less Cc costs 11 % at
-ss_cold (the overshoot crosses the 1 mV band), 14 % more costs 53 %. M8 at 2.5 um (Rz up)
-gives 128.6 ns at ss_cold, at 6 um 94.4 ns; Cc 18 um with M8 at 3 um damps the smaller Cc
-(first overshoot at most 0.81 %) and gives 77.9 ns at ss_cold, 64.8-71.5 ns elsewhere, close to
-the chosen point but not faster at the worst corner. The measured loop (phase margin 88-90 deg, unity gain
-16.3-16.4 MHz at tt, opamp_ac on the extracted op-amp) is more damped than the plan's Q = 0.55, 74 deg, 25 MHz.
+The drawn point, Cc 23.5 um with M8 4 um, is still the fastest at the worst corner, so Cc was
+not chosen again. The optimum is narrow and not monotonic: each step's settling time is where
+the last ring leaves the 1 mV band, so 2 um of Cc either way costs 6-26 % at ss_cold (below it
+the first overshoot crosses the band, above it the loop slows), and M8 1 um either way costs
+17-28 %. The measured loop (phase margin 87-94 deg, opamp_ac) is more damped than the plan's
+Q = 0.55, 74 deg. The settle row runs with the drawn clock generator since aa43c8b: 86.9 ns at
+ss_cold (signoff sim of settle at ss_cold on aa43c8b), 0.3 ns slower than in the sweep.

@@ -38,9 +38,9 @@ MARGINS = [
 
 # what each bench simulates
 SOURCE = {
-    "settle": "extracted blocks; clkgen schematic",
+    "settle": "every block extracted",
     "opamp_ac": "extracted op-amp and bias",
-    "wake": "whole converter: extracted blocks, clkgen schematic, sequencer RTL",
+    "wake": "whole converter: every block extracted, sequencer RTL",
     "wake_fast": "whole converter, as wake",
     "dc_sweep": "whole converter, as wake",
     "powerdown": "whole converter, as wake",

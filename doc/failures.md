@@ -323,6 +323,10 @@ Each entry: what failed, where it was seen, its cause, and the fix.
 - Fix: offset_mc.sp ramps VDD up over the first 100 ns of sleep, 1.05 us before EN; sample 17
   then ran (0.3 us trial). The CI benches keep their supply on at t = 0: their nominal runs
   converge at every corner, and they run no mismatch.
+- Left: in the run with the ramp (ad7cfe9), ss_cold sample 7 stopped later, at 3.39 us, with
+  "Timestep too small" during a conversion; the record states 29 samples at ss_cold and names
+  it (doc/offset_gain_mismatch.md). Not run again: a sample cannot be run alone, and the 31
+  runs of the corner take about 30 minutes of four cores.
 
 ## F42. The drawn clock generator's chain was 1.2 ns slower at ss_cold
 - Seen: `signoff run signoff/pufcyc_clkgen.toml` on the first complete layout: phase_chain
