@@ -18,12 +18,12 @@ Status of each view of each block (from the run named in [Results](#results)):
 | pufcyc_cmpp (lower comparator) | yes | yes (every bench) | clean | clean | signoff/pufcyc_cmpp.toml: decision 19.7 ns worst (<= 20) | 998 um2 |
 | pufcyc_ladder (threshold ladder) | yes | yes (every bench) | clean | clean | signoff/pufcyc_ladder.toml: taps within 0.36 mV (<= 1) | 7190 um2 |
 | pufcyc_switches (every switch) | yes | yes (every bench) | clean | clean | signoff/pufcyc_switches.toml: Ron x load 1.94 ns worst (<= 2) | 674 um2 |
-| pufcyc_clkgen (clock generator) | yes | not drawn yet | - | - | - | - |
+| pufcyc_clkgen (clock generator) | yes | yes (every bench) | clean | clean | signoff/pufcyc_clkgen.toml: chain 5.76 ns worst (<= 6), gaps 1.14-2.50 ns (1-3) | 4707 um2 |
 | rtl/pufcyc_seq.sv (sequencer) | RTL in ngspice (d_cosim, Verilator) and Icarus | placed and routed on sg13g2_stdcell (OpenROAD) | flow's DRC | - | - | - |
 
-Seven of the eight analog blocks are drawn; their areas add up to 23.4e3 um2 (bounding boxes,
-before the core is assembled). Every bench simulates them extracted (Magic, C only), with
-estimated wires between the blocks (cells/pufcyc_core.spice) until the core is drawn as one.
+All eight analog blocks are drawn; their areas add up to 28.1e3 um2 (bounding boxes, before
+the core is assembled). Every bench simulates them extracted (Magic, C only), with estimated
+wires between the blocks (cells/pufcyc_core.spice) until the core is drawn as one.
 
 ## What you connect
 
@@ -151,16 +151,20 @@ codes over the 30 samples, a long spectrum) are in doc/model_records.md.
 - Settling of the three gain-of-two steps against the +-1 mV band and the 100 ns limit (settle;
   the run named in [Results](#results), tt, ss_cold, ff_hot, every block but the clock generator extracted):
   ![settling](img/settle_step.png)
-- Settling time and first overshoot against Cc at each corner (`make cc_sweep`,
-  doc/settling_vs_cc.csv; taken with the earlier 200 fF sets, before the 340 fF sets of
-  doc/failures.md F33, and not run again since): ![settling vs Cc](img/settling_vs_cc.png)
+- Settling time and first overshoot against Cc at each corner (`make cc_sweep` on 1584047,
+  doc/settling_vs_cc.csv: the settle bench with every block but the clock generator
+  extracted, M8 4 um; the sweep also varies M8). Cc 23.5 um, the drawn value, settles the worst
+  corner fastest (86.6 ns at ss_cold); 2 um less or more Cc costs 6-26 % there, as a ring
+  crosses the 1 mV band or the loop slows (design review V3): ![settling vs Cc](img/settling_vs_cc.png)
+- Offset and gain error of 30 mismatch samples at each corner (`make offset_mc`, see
+  [Offset and gain error](#offset-and-gain-error)).
 - The model's spectrum at the worst corner, ff_hot sample 7 (`make model_records` on 3d9c0de,
   doc/model_records.md): ![spectrum](img/model_spectrum.png)
-- The seven layouts (`make layout`, the run named in [Results](#results)):
+- The eight layouts (`make layout`, the run named in [Results](#results)):
   ![op-amp](img/layout_opamp.png) ![capacitor array](img/layout_caps.png)
   ![bias](img/layout_bias.png) ![upper comparator](img/layout_cmpn.png)
   ![lower comparator](img/layout_cmpp.png) ![ladder](img/layout_ladder.png)
-  ![switches](img/layout_switches.png)
+  ![switches](img/layout_switches.png) ![clock generator](img/layout_clkgen.png)
 
 ## Changes from the published design
 
@@ -175,7 +179,7 @@ resistor": the nulling resistor M8 biased by the replica M9-M11). Pufcyc changes
 | PMOS input pair, wells at the common source | the virtual ground is VR0 = 0.3 V, too low for an NMOS pair's tail at 1.14 V |
 | load: the flip-around stage, Cs = Cf = 340 fF, about 0.9 pF with the other set and the comparators, not 10 pF | the op-amp drives only the capacitor sets and the comparators |
 | compensation for the shortest settling to 0.1 %, not a 60 deg phase margin | the step must settle within 1 mV in 100 ns; *The voltage-mode operational amplifier (course)*, 4.3.2 "Settling time", gives the fastest two-pole settling when the first overshoot just equals the error band, and 4.4 "Stability in terms of phase margin" the matching margin (about 74 deg for 0.1 %) |
-| the measured loop differs from that plan | The settle sweep (`make cc_sweep`, doc/settling_vs_cc.csv, extracted op-amp and array, with the earlier 200 fF sets and bias) showed a more damped loop than the plan's Q = 0.55, 74 deg, 25 MHz, and an optimum that is not flat. With the 340 fF sets and the repaired bias, Cc was chosen again on working copies of that sweep (doc/failures.md F38): 21 um overshot 0.7 % on the up step (96.3 ns at ss_cold); 23 um settles the nominal sample fastest (81.6 ns) but rings across the 1 mV band on 4 of 30 mismatch samples at ss_cold (up to 96.5 ns); 23.5 um holds every sample within 92.9 ns there. Cc is 23.5 um; the loop's phase margin is 87-94 deg (opamp_ac). The sweep's record itself is still the 200 fF one |
+| the measured loop differs from that plan | The first settle sweep (extracted op-amp and array, the earlier 200 fF sets and bias) showed a more damped loop than the plan's Q = 0.55, 74 deg, 25 MHz, and an optimum that is not flat. With the 340 fF sets and the repaired bias, Cc was chosen again on the model bench's mismatch samples (doc/failures.md F38): 23 um settles the nominal sample fastest but rings across the 1 mV band on 4 of 30 samples at ss_cold (up to 96.5 ns); 23.5 um holds every sample within 92.9 ns there. The sweep run again on every drawn block (`make cc_sweep` on 1584047, doc/settling_vs_cc.csv) keeps 23.5 um with M8 4 um as the fastest point at the worst corner (86.6 ns at ss_cold; 19.5 um 92.0, 21.5 um 98.0, 25.5 um 109.5 ns). The loop's phase margin is 87-94 deg (opamp_ac) |
 | DC gain 60 dB, not 70 | a flip-around stage's finite-gain error mostly scales signal and reference alike; 60 dB costs about 0.3 LSB |
 | self-cascode NMOS (M3, M4, M6, M11) | the kit's short NMOS have an Early voltage of about 2 V: a single device gives about 30 dB a stage |
 | nulling resistor: triode NMOS M8 with an NMOS replica on long, low-threshold devices | Rz tracks 1/gm6 over corners and output level (Rz gm6 5.3-6.2); the replica keeps 0.16 V of headroom at 1.14 V, -40 C |
@@ -199,6 +203,57 @@ The low-power mode of a later release scales this bias: it will widen the VBP di
 mirrors keep their currents and their sigma, and the op-amp runs at a quarter of its current;
 its sigma is then the core's and the NMOS output mirror's as now, with the VBP diode's term
 smaller.
+
+## Offset and gain error
+
+Pufcyc has no trim, and its residue amplifier is not offset-cancelled, so each part has its own
+offset of a few LSB. Over 30 mismatch samples a corner (`make offset_mc`,
+doc/offset_gain_mismatch.md: the whole converter on transistors, every block but the clock
+generator extracted; tt and ff_hot on 1584047, ss_cold on ad7cfe9, where one sample stopped
+on the solver and 29 count):
+
+| corner | offset, nominal | offset, mean / sigma | offset, range | gain error, nominal | gain error, mean / sigma | gain error, range |
+|---|---|---|---|---|---|---|
+| tt | -1 LSB | -1.00 / 1.80 LSB | -4 to +3 LSB | +1 LSB | +1.00 / 0.26 LSB | 0 to +2 LSB |
+| ss_cold | -1 LSB | -1.10 / 1.93 LSB | -4 to +3 LSB | +1 LSB | +0.93 / 0.26 LSB | 0 to +1 LSB |
+| ff_hot | -1 LSB | -1.03 / 1.65 LSB | -4 to +2 LSB | +1 LSB | +1.03 / 0.18 LSB | +1 to +2 LSB |
+
+Offset is the code at 0.35 V less the ideal 21 (1 LSB = 2.34 mV at the input); gain error is
+the span from 0.35 to 0.85 V less the ideal 213 codes (1 LSB of span = 0.47 % of gain). Both
+are whole codes, so each sigma carries about 0.3 LSB of rounding.
+
+![offset and gain error against corner](img/offset_gain_vs_corner.png)
+
+Where they come from:
+
+- **The residue amplifier's input offset**, the main source. The flip-around stage does not
+  cancel it: each step adds 2 Vos to the residue, which the input sees as Vos (1 + 1/2 + ...
+  + 1/256), about 2 Vos. Over 30 samples Vos has a sigma of 1.98 / 2.00 / 1.91 mV at tt /
+  ss_cold / ff_hot (benches/opamp_offset.sp, OUT held at 0.6 V): the PMOS input pair, the
+  first stage's NMOS mirror and, divided by the first stage's gain, the second stage. Twice
+  that is 1.69 / 1.71 / 1.63 LSB of code offset, against the 1.80 / 1.93 / 1.65 LSB measured.
+- **The switches' charge injection**: the charge the top and reset switches leave on the
+  summing node when sampling ends. It does not depend on the signal, so it is an offset, the
+  -1 LSB of the nominal sample at every corner (design review V6a); its mismatch and the
+  rounding make up the rest of the spread (about 0.6 LSB rms at tt, by the difference of the
+  squares above).
+- **Gain error**: the span is one code longer than ideal on the nominal sample at every corner.
+  The stage gain sets it: the sets' Cs / Cf ratios (sigma 0.06-0.1 %, rows caps_ratio_*), the
+  op-amp's finite gain (65-72 dB) and the capacitance on the summing node. Over mismatch it
+  stays within 0 to +2 LSB.
+
+What you can do:
+
+- Trim the offset in your logic: convert a known input once (for example VR1 = 0.6 V through
+  your input multiplexer; the ideal code is 128) and subtract the difference from every code.
+  In the record, a sample's offset moves little between corners: with the same draw of
+  mismatch at tt, ss_cold and ff_hot (the same seed; the corners change process, supply and
+  temperature together), 19 of 29 samples give the same offset at all three, 9 within 1 LSB and
+  one within 2 LSB. A trim at one temperature therefore holds to about 1 LSB; repeat it if your
+  telemetry needs better.
+- Trim the gain with a second known input near the top of the range (0.85 V is code 234) if a
+  span error of up to 1 % (2 LSB) matters; most telemetry can leave it.
+- Averaging codes lowers noise, not offset.
 
 ## What is not met
 
