@@ -5,8 +5,8 @@ Each finding of the project's reviews, with its failing case, its severity, the 
 reason for none) and the run that covers it. R1-R9 are the review of the plan; C1-C4 the second
 review of the plan (issue 4); V1-V6 the review of the first cut's netlists and waveforms, and
 X1-X3 the corners, mismatch and drawn core of issue 6, M1-M4 the model, the sequencer's
-benches and its flow (issue 7); R10 and R13 the third review, and L1-L4 the blocks drawn in
-issue 10. Rows named here are those of
+benches and its flow (issue 7); R10 and R13 the third review, L1-L4 the blocks drawn in
+issue 10, L5 the clock generator drawn and O1 the offset over mismatch (issue 11). Rows named here are those of
 ``signoff/pufcyc.toml`` (the project's own), ``signoff/pufcyc_opamp.toml``,
 ``signoff/pufcyc_caps.toml`` and the locked limits; each runs at every corner unless its row
 says otherwise, in ``bash .ci/run``. Severity: *high* breaks a binding row, *medium* spends
@@ -297,6 +297,31 @@ working tree of issue 6 (2026-12-25, before the closing CI run), unless a record
      - signoff/pufcyc_bias.toml (bias_drawn_wake, every corner); opamp_ac (bias_wake,
        bias_startup, bias_supply) and every converter bench on the extracted bias;
        opamp_current_sigma on the extracted bias; layout_rules rows bias_lub, bias_wide_space.
+   * - L5
+     - pufcyc_clkgen drawn: wire capacitance on the chain's nets slows the non-overlap chain
+       (first cut: 6.67 ns at ss_cold against the 6 ns step budget, F42); the RC delays' nodes
+       pick up wiring and the gaps move.
+     - high
+     - Placement annealed from the netlist with the chain nets weighted, NMOS and PMOS of a
+       gate net in one column, empty tracks beside chain nets, R1, R2, C1, C2 under the chain;
+       the chain's gates twice as wide and R1, R2 shortened to keep the gaps (schematic and
+       layout together). Left: 0.24 ns of chain margin at ss_cold, 0.14 ns of gap margin at
+       ff_hot.
+     - signoff/pufcyc_clkgen.toml (phase_order, phase_digits, phase_gap, phase_gap_max,
+       phase_chain on the extracted block with the control-delay sweep, every corner); phases
+       and every converter bench on the extracted block; layout_rules rows clkgen_lub,
+       clkgen_wide_space; faults phases_amp_early and clkgen_digit_set take its layout entry out.
+   * - O1
+     - Offset and gain error stated on the nominal sample only (-1 and +1 LSB), while 30
+       samples at ss_cold gave codes 16 to 24 at 0.35 V: the op-amp is not offset-cancelled.
+     - low
+     - Stated per corner over 30 samples with their sources and a user's trim (doc/datasheet.md,
+       "Offset and gain error"): offset sigma 1.65-1.93 LSB, range -4 to +3; gain error 0 to
+       +2 LSB. The op-amp's Vos (sigma 1.9-2.0 mV) accounts for 1.63-1.71 LSB of it. No
+       specification row binds offset; offset cancellation is left to a later revision.
+     - ``make offset_mc`` (doc/offset_gain_mismatch.md; tt and ff_hot on 1584047, ss_cold on
+       ad7cfe9 with 29 of 30 samples, F41); the offset and gain_error rows (nominal, every
+       corner) in CI.
 
 V3, the compensation sweep (``make cc_sweep`` on 1584047, doc/settling_vs_cc.csv: the settle
 bench with every block but the clock generator extracted, the 340 fF sets and the repaired
