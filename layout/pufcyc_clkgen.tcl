@@ -44,45 +44,7 @@ proc lpin {name layer x y} {
 
 # Geometry of a generated device (cell coordinates, um): paint bbox, S/D contact strips
 # {x ylo yhi} left to right, gate contacts' box, poly box, and the bbox without the well
-proc cgeom {type params} {
-    global GEOM
-    set key "$type $params"
-    if {[info exists GEOM($key)]} { return $GEOM($key) }
-    box values -2000um -2000um -2000um -2000um
-    magic::gencell sg13g2::$type geomprobe {*}$params
-    set cd [instance list celldef]
-    writeall force $cd
-    select cell geomprobe
-    delete
-    set fp [open $cd.mag]
-    set sq 0.01
-    set sec ""
-    set bb {1e9 1e9 -1e9 -1e9}
-    set core {1e9 1e9 -1e9 -1e9}
-    set strips {}
-    set g {1e9 1e9 -1e9 -1e9}
-    set pb {1e9 1e9 -1e9 -1e9}
-    proc grow {b a c d e} {
-        lassign $b x1 y1 x2 y2
-        return [list [expr {min($x1,$a)}] [expr {min($y1,$c)}] [expr {max($x2,$d)}] [expr {max($y2,$e)}]]
-    }
-    foreach ln [split [read $fp] "\n"] {
-        if {[regexp {^magscale (\d+) (\d+)} $ln -> ma mb]} { set sq [expr {0.01 * $ma / $mb}] }
-        if {[regexp {^<< (\S+) >>} $ln -> sec]} { continue }
-        if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $ln -> a b c d]} { continue }
-        if {$sec eq "checkpaint"} { continue }
-        set a [expr {$a * $sq}]; set b [expr {$b * $sq}]
-        set c [expr {$c * $sq}]; set d [expr {$d * $sq}]
-        set bb [grow $bb $a $b $c $d]
-        if {$sec ne "nwell"} { set core [grow $core $a $b $c $d] }
-        if {$sec eq "ndiffc" || $sec eq "pdiffc"} { lappend strips [list [expr {($a + $c) / 2.0}] $b $d] }
-        if {$sec eq "poly"} { set pb [grow $pb $a $b $c $d] }
-        if {$sec eq "polycont"} { set g [grow $g $a $b $c $d] }
-    }
-    close $fp
-    set GEOM($key) [list $bb [lsort -real -index 0 $strips] $g $pb $core]
-    return $GEOM($key)
-}
+proc cgeom {type params} { return [geom $type $params {bbox strips pcbox polybox body}] }
 
 # ---- floor plan ----
 # Bottom to top: VSS ring; macro band (C1, R1, R2, C2) under the gates the capacitors drive;

@@ -11,6 +11,8 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
+from records import commit
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 WORK = os.path.join(ROOT, "build", "ccsweep")
 CELL = os.path.join(ROOT, "cells", "pufcyc_opamp.spice")
@@ -106,15 +108,6 @@ def run(cfg, name, corner):
         sys.stderr.write(proc.stdout + proc.stderr)
         raise RuntimeError("cc_sweep: %s at %s gave %d steps, not 3" % (name, label, len(rows)))
     return rows
-
-
-def commit():
-    """The commit the sweep ran on, marked when the tree differs from it."""
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                          text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "cells", "benches", "layout"],
-                           cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    return head + (" with local changes" if dirty else "")
 
 
 def main():

@@ -9,6 +9,8 @@ import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 
+from records import commit
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # one bench a block, its shortest
 BENCHES = ["opamp_ac", "cmp", "ladder", "phases", "switches", "settle"]
@@ -46,15 +48,6 @@ def run(cfg, bench, corner):
     if not rows:
         rows = [("(no row)", "signoff sim printed no row; exit %d" % proc.returncode)]
     return rows
-
-
-def commit():
-    """The commit the runs used, marked when the tree differs from it."""
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                          text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "cells", "benches", "layout"],
-                           cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    return head + (" with local changes" if dirty else "")
 
 
 def main():
