@@ -124,7 +124,7 @@ prints.
 | `benches/` | ngspice decks, one a bench, and their post scripts; `benches/lib/` the converter with its sequencer |
 | `pufcyc/` | the behavioural model (`model.py`) and measurement code: raw-file reader, settling finder, frame decoding |
 | `tests/` | pytest cases of the model and the measurement code |
-| `layout/` | Magic Tcl scripts of the seven drawn blocks (all but the clock generator); `make layout` writes build/gds/ |
-| `scripts/` | set-up, bench times, the layout rule measure, and the longer runs outside CI (`make cc_sweep`, `make crossings`, `make mismatch_dc`, `make model_records`), the datasheet's plots and results table (`make datasheet`) |
+| `layout/` | Magic Tcl scripts of the eight drawn blocks and the procedures they share (`common.tcl`); `make layout` writes build/gds/ |
+| `scripts/` | set-up, bench times, the layout rule measure, and the longer runs outside CI (`make cc_sweep`, `make crossings`, `make mismatch_dc`, `make offset_mc`, `make model_records`), the datasheet's plots and results and margin tables (`make datasheet`) |
 | `signoff/` | configurations (`pufcyc.toml`; one `pufcyc_BLOCK.toml` for each drawn block: drc, lvs, pex and a row on the block alone), the locked limits copy, the pending list, planted faults |
 | `doc/` | the datasheet (`datasheet.md`), interfaces, design failures, the review table, the records of the longer runs, plots (`doc/img/`) |
