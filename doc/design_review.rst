@@ -186,15 +186,21 @@ working tree of issue 6 (2026-12-25, before the closing CI run), unless a record
      - Corner crossings not run.
      - medium
      - scripts/crossings.py (``make crossings``): opamp_ac, cmp, ladder, phases, switches and
-       settle at ff 1.14 V 105 C, ff 1.32 V -40 C, ss with bcs passives, ff with wcs.
-     - doc/corner_crossings.md: every row met but one not measured: switch_leakage at ss with
-       bcs passives reads 0.004 nA, which signoff takes for a unit slip (the row binds at
-       ff_hot only). The fast-cold case is kept as rows (settling_fast_cold, cmp_*_fast_cold).
+       settle at ff 1.14 V 105 C, ff 1.32 V -40 C, ff 1.14 V -40 C, ss with bcs passives, ff
+       with wcs. Run again on every drawn block (issue 11). The fast-cold case is kept as rows
+       (settling_fast_cold, cmp_*_fast_cold).
+     - doc/corner_crossings.md (e97b0f4): every row met but one not measured: switch_leakage at
+       ss with bcs passives reads 0.004 nA, which signoff takes for a unit slip (the row binds
+       at ff_hot only). Thin there: bias_wake 235.9 ns at ff 1.14 V 105 C (250), cmp_decision
+       18.8 ns at ss with bcs passives (20). A run of opamp_ac at ss, 1.14 V, 105 C (signoff
+       sim on 1da450a, outside the crossings) missed the bias_wake budget: 276.0 ns
+       against 250; listed as bias_wake_low_hot in signoff/pending.
    * - X2
      - No fixed-seed mismatch.
      - high
      - cmp_offset and caps_ratio benches with samples = 30; ``make mismatch_dc`` for the whole
-       converter (doc/mismatch_dc.md).
+       converter (doc/mismatch_dc.md: e97b0f4, 4 samples at ss_cold and at ff_hot, INL at most
+       0.714 LSB); ``make offset_mc`` (O1).
      - cmp_offset_window (every sample within 40 mV), cmp_offset_sigma_high/low (10 mV),
        caps_ratio_window (0.39 %), caps_ratio_sigma and caps_ratio_sigma_b (0.1 %): missed
        with 5.72 um units (0.114 and 0.142 %, attempt 1), met with 7.46 um units (attempt 2,

@@ -23,7 +23,9 @@ xadc vdd 0 en clk fast vin vr0 vr1 vr2 c7 c6 c5 c4 c3 c2 c1 c0 valid qh ql pufcy
 .control
 set num_threads=1
 save v(en) v(valid) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) i(vdd)
-tran 1n 54.8u
+* print step 0.5 ns: with 1 ns the run at tt stopped with "Timestep too small" at 3.385 us once
+* the clock generator was drawn (doc/failures.md F43), as dc_sweep at ss, 1.14 V, 105 C did (F40)
+tran 0.5n 54.8u
 * benches/wake_post.py: code_diff_lsb (first code against tenth, each input), first_code_us
 * (EN to the rise of valid, each wake), idd_ma (VDD averaged over the first wake's fifth frame)
 write wake.raw v(en) v(valid) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) i(vdd)

@@ -344,3 +344,14 @@ Each entry: what failed, where it was seen, its cause, and the fix.
   45 -> 41 um, so that the gaps stay 1.1-2.5 ns. Whole-micron rppd strips; Metal2 filled
   between vias closer than 0.8 um; every run in a fresh folder (as make does); an own gate
   contact under 0.3 um.
+
+## F43. wake at tt stopped on the solver once the clock generator was drawn
+- Seen: the CI run of abe0651 (clean clone, every block drawn): wake at tt stopped with
+  "Timestep too small" at 3.385 us (the first conversion's last steps), so first_vs_tenth,
+  first_code_time and supply_current had no value at tt and the run ended SIGNOFF FAIL; every
+  other run of it went through (79 of 82 rows met, six of six faults caught). The same deck
+  stops at the same time when run again.
+- Cause: the solver's step at that event, as in F40, not the circuit: with a 0.5 ns print step,
+  with chgtol 1e-15, or with both, the same deck ran through 4 us (ngspice on a copy of that
+  run's deck; 105, 125 and 142 s against 76 s to the stop).
+- Fix: wake_body.spice (wake and wake_fast) runs with a 0.5 ns print step, as dc_sweep.
