@@ -88,8 +88,9 @@ working tree of issue 6 (2026-12-25, before the closing CI run), unless a record
        b55411b (a clock 3.95 s). Not met since: 177.7 in the quiet CI run of ea276aa, with the
        model (21.7) and model_dc (16.3); 323.6 in the CI run of 1e0180d (53.4 minutes on eight
        cores, against the 40 of issue 10), with six blocks simulated extracted (whole-converter
-       runs about 1.5 times as long). Open as ci_time in signoff/pending. The whole-converter
-       benches' caps are 90 minutes (a busy machine lost model_dc to a 30-minute cap).
+       runs about 1.5 times as long); 427.2 in the CI run of b88513a (65.5 minutes on eight cores, every block drawn, wake and wake_fast with a 0.5 ns print step, F43). Open as ci_time in signoff/pending; the
+       attempts are in doc/failures.md F44. The whole-converter benches' caps are 90 minutes (a
+       busy machine lost model_dc to a 30-minute cap).
    * - C1
      - Sleep shorts VIN through the TGs.
      - high

@@ -97,21 +97,21 @@ VIN at 0.9 V (sleep with CLK stopped was not simulated).
 
 <!-- results table: scripts/results_table.py -->
 
-From the CI run of commit 1e0180d (bash .ci/run on a clean clone, 2026-12-25, SIGNOFF PASS); each cell is the worst of the bench's values at that corner (of every
+From the CI run of commit b88513a (bash .ci/run on a clean clone, 2026-12-26, SIGNOFF PASS); each cell is the worst of the bench's values at that corner (of every
 mismatch sample where the row has samples). 'not measured' means the run printed no value.
 
 | row | limit | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|---|
-| settling: Gain-of-two step at full-range output (0.3 to 0.9 V and back) settles within 1 mV | <= 100 ns | 65.56 | 86.64 | 78.71 | extracted blocks; clkgen schematic |
+| settling: Gain-of-two step at full-range output (0.3 to 0.9 V and back) settles within 1 mV | <= 100 ns | 65.84 | 86.95 | 78.92 | every block extracted |
 | opamp_gain: Residue amplifier open-loop DC gain, at outputs 0.3, 0.6 and 0.9 V | >= 60 dB | 70.49 | 72.06 | 65.39 | extracted op-amp and bias |
-| first_vs_tenth: First conversion after enable against the tenth, inputs 0.35 V and 0.85 V | <= 1 LSB | 0 | 0 | 0 | whole converter: extracted blocks, clkgen schematic, sequencer RTL |
-| first_code_time: Valid first code after enable, with the four-clock wait | <= 3.5 us | 3.35 | 3.35 | 3.35 | whole converter: extracted blocks, clkgen schematic, sequencer RTL |
+| first_vs_tenth: First conversion after enable against the tenth, inputs 0.35 V and 0.85 V | <= 1 LSB | 0 | 0 | 0 | whole converter: every block extracted, sequencer RTL |
+| first_code_time: Valid first code after enable, with the four-clock wait | <= 3.5 us | 3.35 | 3.35 | 3.35 | whole converter: every block extracted, sequencer RTL |
 | dc_linearity: Eight DC inputs 0.32 to 0.88 V against the straight line through the end codes | <= 2 LSB | 0.571 | 0.714 | 0.571 | whole converter, as wake |
 | opamp_stability: Loop phase margin of the residue amplifier in the flip-around stage, at outputs 0.3, 0.6 and 0.9 V | >= 60 deg | 89.98 | 91.63 | 87.12 | extracted op-amp and bias |
 | bias_startup: The constant-gm bias starts from sleep: VBP within 1 % of its final current after enable | <= 1000 ns | 171.6 | 201.5 | 197.7 | extracted op-amp and bias |
 | sndr: SNDR of a -1 dBFS sine on the model, parameters from the block benches, with mismatch | >= 45 dB | 47.8 (30 samples) | 48.04 (30 samples) | 47.41 (30 samples) | model, parameters from the extracted blocks |
-| supply_current: Supply current while converting | <= 0.36 mA | 0.1413 | - | - | whole converter: extracted blocks, clkgen schematic, sequencer RTL |
-| powerdown_current: Power-down current of the analog blocks, from the supply and the references | <= 2 uA | - | - | 0.5255 | whole converter, as wake |
+| supply_current: Supply current while converting | <= 0.36 mA | 0.1427 | - | - | whole converter: every block extracted, sequencer RTL |
+| powerdown_current: Power-down current of the analog blocks, from the supply and the references | <= 2 uA | - | - | 0.5354 | whole converter, as wake |
 | model_agreement: Model codes against transistor codes on the eight DC inputs | <= 1 LSB | 1 | 1 | 1 | model against the whole converter |
 | sequencer_bench: Self-checking sequencer bench around the model: failures | <= 0 | 0 | - | - | RTL, Icarus |
 | sequencer_reset: Icarus reset test of the sequencer: failures | <= 0 | 0 | - | - | RTL, Icarus |
@@ -131,7 +131,56 @@ mismatch sample where the row has samples). 'not measured' means the run printed
 Margin of each binding row at each corner, on the nominal sample and on the worst mismatch sample:
 
 <!-- margin table: scripts/results_table.py -->
+
+From the CI run of commit b88513a (bash .ci/run on a clean clone, 2026-12-26, SIGNOFF PASS). Nominal: the run without mismatch; worst sample: the worst of the
+row's mismatch samples at that corner, where CI runs any. Margin: the distance to the
+limit, and its share of the limit.
+
+| row | limit | corner | nominal | margin | worst sample | margin |
+|---|---|---|---|---|---|---|
+| settling | <= 100 ns | tt | 65.84 | 34.2 ns (34.2 %) | 85.13 (of 30, model bench's steps on the sndr samples) | 14.9 ns (14.9 %) |
+| settling | <= 100 ns | ss_cold | 86.95 | 13.1 ns (13.1 %) | 92.86 (of 30, model bench's steps on the sndr samples) | 7.14 ns (7.1 %) |
+| settling | <= 100 ns | ff_hot | 78.92 | 21.1 ns (21.1 %) | 81.48 (of 30, model bench's steps on the sndr samples) | 18.5 ns (18.5 %) |
+| opamp_gain | >= 60 dB | tt | 70.49 | 10.49 dB | no mismatch run in CI | - |
+| opamp_gain | >= 60 dB | ss_cold | 72.06 | 12.06 dB | no mismatch run in CI | - |
+| opamp_gain | >= 60 dB | ff_hot | 65.39 | 5.39 dB | no mismatch run in CI | - |
+| opamp_stability | >= 60 deg | tt | 89.98 | 30 deg (50.0 %) | no mismatch run in CI | - |
+| opamp_stability | >= 60 deg | ss_cold | 91.63 | 31.6 deg (52.7 %) | no mismatch run in CI | - |
+| opamp_stability | >= 60 deg | ff_hot | 87.12 | 27.1 deg (45.2 %) | no mismatch run in CI | - |
+| bias_startup | <= 1000 ns | tt | 171.6 | 828 ns (82.8 %) | no mismatch run in CI | - |
+| bias_startup | <= 1000 ns | ss_cold | 201.5 | 798 ns (79.8 %) | no mismatch run in CI | - |
+| bias_startup | <= 1000 ns | ff_hot | 197.7 | 802 ns (80.2 %) | no mismatch run in CI | - |
+| first_vs_tenth | <= 1 LSB | tt | 0 | 1 LSB (100.0 %) | no mismatch run in CI | - |
+| first_vs_tenth | <= 1 LSB | ss_cold | 0 | 1 LSB (100.0 %) | no mismatch run in CI | - |
+| first_vs_tenth | <= 1 LSB | ff_hot | 0 | 1 LSB (100.0 %) | no mismatch run in CI | - |
+| first_code_time | <= 3.5 us | tt | 3.35 | 0.15 us (4.3 %) | no mismatch run in CI | - |
+| first_code_time | <= 3.5 us | ss_cold | 3.35 | 0.15 us (4.3 %) | no mismatch run in CI | - |
+| first_code_time | <= 3.5 us | ff_hot | 3.35 | 0.15 us (4.3 %) | no mismatch run in CI | - |
+| dc_linearity | <= 2 LSB | tt | 0.571 | 1.43 LSB (71.5 %) | no mismatch run in CI | - |
+| dc_linearity | <= 2 LSB | ss_cold | 0.714 | 1.29 LSB (64.3 %) | no mismatch run in CI | - |
+| dc_linearity | <= 2 LSB | ff_hot | 0.571 | 1.43 LSB (71.5 %) | no mismatch run in CI | - |
+| sndr | >= 45 dB | tt | 47.98 | 2.98 dB | 47.8 (of 30, model) | 2.80 dB |
+| sndr | >= 45 dB | ss_cold | - | - | 48.04 (of 30, model) | 3.04 dB |
+| sndr | >= 45 dB | ff_hot | - | - | 47.41 (of 30, model) | 2.41 dB |
+| supply_current | <= 0.36 mA | tt | 0.1427 | 0.217 mA (60.4 %) | no mismatch run in CI | - |
+| powerdown_current | <= 2 uA | ff_hot | 0.5354 | 1.46 uA (73.2 %) | no mismatch run in CI | - |
+| model_agreement | <= 1 LSB | tt | 1 | 0 LSB (0.0 %) | no mismatch run in CI | - |
+| model_agreement | <= 1 LSB | ss_cold | 1 | 0 LSB (0.0 %) | no mismatch run in CI | - |
+| model_agreement | <= 1 LSB | ff_hot | 1 | 0 LSB (0.0 %) | no mismatch run in CI | - |
+| opamp_supply | <= 180 uA | tt | 117.4 | 62.6 uA (34.8 %) | 123.7 (of 30, bias_mc) | 56.3 uA (31.3 %) |
+| opamp_supply | <= 180 uA | ss_cold | 78.95 | 101 uA (56.1 %) | 84.3 (of 30, bias_mc) | 95.7 uA (53.2 %) |
+| opamp_supply | <= 180 uA | ff_hot | 170.8 | 9.17 uA (5.1 %) | 178.2 (of 30, bias_mc) | 1.82 uA (1.0 %) |
+| bias_supply | <= 30 uA | tt | 20.2 | 9.8 uA (32.7 %) | no mismatch run in CI | - |
+| bias_supply | <= 30 uA | ss_cold | 13.83 | 16.2 uA (53.9 %) | no mismatch run in CI | - |
+| bias_supply | <= 30 uA | ff_hot | 28.95 | 1.05 uA (3.5 %) | no mismatch run in CI | - |
+
 <!-- end of margin table -->
+
+Outside CI, the records add samples where CI runs none: DC linearity at most 0.714 LSB on four
+samples at ss_cold and at ff_hot (`make mismatch_dc` on e97b0f4, doc/mismatch_dc.md; 64 % of
+margin), and the untrimmed offset and gain error of 30 samples a corner ([Offset and gain
+error](#offset-and-gain-error)). The settling margin on the worst sample at ss_cold is under the
+10 % aimed for; [What is not met](#what-is-not-met) says why.
 
 SNDR comes from the behavioural model (`pufcyc/model.py`), not from a transient of the whole
 converter: the bench `model` measures, at each corner and mismatch sample, the comparators' trip
@@ -258,15 +307,32 @@ What you can do:
 ## What is not met
 
 Every row of the specification, stretch rows too, and every row of the project's own is met in
-the run named in [Results](#results). Not met, and printed by CI from `signoff/pending`: the
-plan's CI budgets, 150 core-minutes for the whole sign-off run and 40 minutes for `bash .ci/run`
-on eight cores (doc/design_review.rst, R9; the README records each bench's time).
+the run named in [Results](#results). Not met, and printed by CI from `signoff/pending`:
 
-Margins to know, at the worst corner and sample: settling on the mismatch samples 92.9 of
-100 ns (ss_cold; 86.6 ns on the nominal sample); the bias supply 28.95 of 30 uA and the op-amp's
-170.8 of 180 uA at ff_hot; the drawn lower comparator decides in 18.5 of 20 ns in circuit at
-ss_cold (19.7 ns alone, from ideal sources), and the drawn comparators carry built-in offsets of
-up to 6.8 mV from their wiring (doc/failures.md F36), inside their 15 mV threshold rows; the
-set B ratio sigma meets its 0.1 % budget at the project's fixed seed with 0.099 %; on six other
-seeds, one figure in 14 was above 0.1 % (trial runs, doc/failures.md F33). The clock generator
-is not drawn yet.
+- The plan's CI budgets, 150 core-minutes for the whole sign-off run and 40 minutes for
+  `bash .ci/run` on eight cores (doc/design_review.rst, R9; the README records each bench's
+  time and the attempts).
+- The bias's fast-wake budget at ss, 1.14 V, 105 C: VBP is ready 276 ns after EN against
+  250 ns (235.9 ns at ff, 1.14 V, 105 C), found by the corner runs outside CI; row bias_wake
+  holds it at the three locked corners (202 ns at ss_cold). At that corner the fast wake still
+  gives a first code equal to the tenth (wake_fast, 0 LSB, first code 2.85 us after EN).
+
+Margins under 10 % at the worst corner and sample, and why (the margin table above gives every
+corner):
+
+- Settling on the mismatch samples: 92.9 of 100 ns at ss_cold (7.1 %; 87.0 ns, 13 %, on the
+  nominal sample). The op-amp's current sets it, and the same current at ff_hot already sits at
+  170.8 of 180 uA nominal and 178.2 uA on the worst of 30 samples (1.0 %): more current for
+  ss_cold would break the supply budget at ff_hot, and the compensation sweep shows no faster
+  Cc (design review V3). A bias whose current varied less over process might ease both; not
+  tried.
+- The bias supply: 28.95 of 30 uA at ff_hot (3.5 %).
+- The phase chain: 5.76 of 6 ns at ss_cold (4 %), and its least gap 1.14 ns against 1 ns at
+  ff_hot (14 %), with the clock generator drawn (doc/failures.md F42).
+- The drawn lower comparator decides in 18.5 of 20 ns in circuit at ss_cold (7.6 %; 18.8 ns at
+  ss with bcs passives), and the drawn comparators carry built-in offsets of up to 6.8 mV from
+  their wiring (doc/failures.md F36), inside their 15 mV threshold rows.
+- The set B ratio sigma meets its 0.1 % budget at the project's fixed seed with 0.099 %; on six
+  other seeds, one figure in 14 was above 0.1 % (trial runs, doc/failures.md F33).
+- model_agreement is 1 LSB against 1 at every corner: the model and the transistors differ by
+  one code on some of the eight inputs (design review M1).

@@ -355,3 +355,26 @@ Each entry: what failed, where it was seen, its cause, and the fix.
   with chgtol 1e-15, or with both, the same deck ran through 4 us (ngspice on a copy of that
   run's deck; 105, 125 and 142 s against 76 s to the stop).
 - Fix: wake_body.spice (wake and wake_fast) runs with a 0.5 ns print step, as dc_sweep.
+
+## F44. CI over its 40 minutes, three attempts
+- Seen: `bash .ci/run` took 53.4 minutes on eight cores in the run of 1e0180d (323.6
+  core-minutes of benches) against the 40 of the plan; the issue-11 runs add the drawn clock
+  generator to every converter bench.
+- Cause: the whole-converter benches, which the locked rows need at every corner (wake and
+  wake_fast: ten conversions after each of two wakes; dc_sweep; model_dc's own transistor run),
+  are about 75 % of the core time, and each is one single-threaded ngspice run of 10-30
+  minutes.
+- Attempt 1: the two phase faults fail rows at ff_hot alone (phase_order_fast,
+  phase_digits_fast), the fastest corner of the phases bench: the faults' stage went from
+  570 s (1e0180d) to 207 s (abe0651).
+- Attempt 2: the drawn blocks' configurations run beside the converter's instead of before
+  it (`make test`), which hides their minutes in the converter's run.
+- Attempt 3, measured and not taken: the solver. On one converter run (4.6 us at tt, ngspice
+  alone on a copy of the deck): a 5 ns step limit saved 12 %, reltol 3e-4 in place of 1e-4
+  27 %, 1e-3 42 %, KLU nothing. The looser tolerances would move the accuracy that
+  model_agreement (1 LSB against 1, no margin) and the first-against-tenth codes rest on, and
+  every step change risks a stop like F40 and F43; not taken.
+- Left: the CI run of b88513a (SIGNOFF PASS) took 65.5 minutes on eight cores, 427.2
+  core-minutes of benches, with every block drawn and the 0.5 ns print step of F43 on wake and
+  wake_fast (about 32 minutes a run, against 21.7 with 1 ns and the clock generator
+  schematic). ci_time stays in signoff/pending.
