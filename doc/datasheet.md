@@ -195,10 +195,10 @@ codes over the 30 samples, a long spectrum) are in doc/model_records.md.
 ## Curves
 
 - Transfer and INL of the eight DC inputs at tt, ss_cold and ff_hot (dc_sweep; the run named in
-  [Results](#results), every block but the clock generator extracted):
+  [Results](#results), every block extracted):
   ![dc transfer](img/dc_transfer_vs_vin.png)
 - Settling of the three gain-of-two steps against the +-1 mV band and the 100 ns limit (settle;
-  the run named in [Results](#results), tt, ss_cold, ff_hot, every block but the clock generator extracted):
+  the run named in [Results](#results), tt, ss_cold, ff_hot, every block extracted):
   ![settling](img/settle_step.png)
 - Settling time and first overshoot against Cc at each corner (`make cc_sweep` on 1584047,
   doc/settling_vs_cc.csv: the settle bench with every block but the clock generator
