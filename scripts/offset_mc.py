@@ -91,6 +91,8 @@ def main():
                                        "--samples", "0", "--corner", c, "--out",
                                        out + "_nominal"], cwd=ROOT, capture_output=True,
                                       text=True).stdout
+            with open(os.path.join(out + "_nominal", "commit.txt"), "w") as f:
+                f.write(commit() + "\n")
             got.update(read_runs(out + "_nominal"))
         if not (args.reuse and complete):
             printed += subprocess.run(["signoff", "sim", cfg, "offset_mc", "-j", str(args.j),
@@ -100,8 +102,10 @@ def main():
                 f.write(commit() + "\n")
             got = read_runs(out)
         runs.update(got)
-        stamp = os.path.join(out, "commit.txt")
-        ran_on[c] = open(stamp).read().strip() if os.path.exists(stamp) else "unknown"
+        stamps = [(what, os.path.join(folder, "commit.txt")) for what, folder in
+                  (("", out), ("nominal run ", out + "_nominal"))]
+        ran_on[c] = ", ".join(what + open(st).read().strip() for what, st in stamps
+                              if os.path.exists(st)) or "unknown"
     vos_out = os.path.join(ROOT, "build", "offset_mc_vos")
     printed += subprocess.run(["signoff", "sim", cfg, "opamp_offset", "-j", str(args.j),
                                "--corner", ",".join(CORNERS), "--out", vos_out], cwd=ROOT,
